@@ -1,0 +1,37 @@
+# leakmux build and test
+
+PYTHON ?= python3
+VENV ?= build/venv
+CONFIG := signoff/leakmux.toml
+
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: venv library extract test clean
+
+venv: $(VENV)/.installed
+
+# Reinstall when the package metadata changes. The install is editable, so
+# source edits need no reinstall.
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -e .
+	touch $@
+
+library: venv
+	$(VENV)/bin/leakmux build
+
+extract: library
+	signoff extract $(CONFIG)
+
+# Run both checks whatever the first gives, print the open items, then fail
+# if either failed. pytest exit 5 (no tests collected) counts as a failure.
+test: library
+	@status=0; \
+	$(VENV)/bin/pytest || { code=$$?; echo "pytest failed (exit $$code)"; status=1; }; \
+	signoff run $(CONFIG) || { code=$$?; echo "signoff run failed (exit $$code)"; status=1; }; \
+	echo; echo "signoff/pending:"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is missing"; status=1; fi; \
+	exit $$status
+
+clean:
+	rm -rf build .pytest_cache src/*.egg-info

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of leakmux went through one round of design review before any design work began. Three reviewers, who had only the requirements and the plan, each looked for one kind of failure across the whole design: ordinary operation, limits and mode changes, and the time budgets. Each worked concrete cases with the kit's cells, models and tools on this machine. The plan was changed for every finding, and no requirement was eased. The findings and their fixes are described in the document "Design review of the leakmux plan".
+
+The table below is the project's own record of those findings. Each row names the test or the ``signoff`` check that covers it. A row whose test is not built yet says so, and the missing test is listed in signoff/pending until it is built. Figures for lm\_ cells in the findings were estimated from kit cells and stand-in netlists, and are measured again on the first build.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The router cannot complete lm_mux2_1. Only one channel track (y = 1.68) lies between the rows at kit widths, S and S_B form a cycle in the vertical constraint graph, and Metal1 branches that cross Metal1 trunks are shorts that a two-layer model misses.
+     - high
+     - GatPoly straps in the channel serve as the crossing layer, and same-layer conflicts are edges of the constraint graph. Fingers are folded to leave three channel tracks (y = 1.26, 1.68 and 2.10), the cell may widen by a bounded number of whole sites, and cells hold no Metal2.
+     - tests/test_route.py (the mux2 select crossing, a cross-coupled pair, an overfull channel that must fail). ``signoff`` drc and lvs on lm_mux2_1 and lm_einvn_1 in CI. The router cases on the real mux2_1 and mux4_1 net lists, and drc and lvs of the other cells, are not built yet; on signoff/pending.
+   * - 2
+     - The tracks at y = 0.42 and 3.36 are 0.12 um from the 0.44 um rails, which breaks M1.b (0.18 um) and M1.e (0.22 um). Only six tracks are legal (y = 0.84 to 2.94), and gate contacts fit only between y = 1.58 and 1.92 (Cnt.e).
+     - medium
+     - Legal tracks and the gate-contact band are computed from the rule table, and no access point is placed on a rail track.
+     - tests/test_rules.py (six legal tracks, the gate-contact band). tests/test_route.py (a trunk at y = 0.42 is refused).
+   * - 3
+     - The stock synthesis step of the flow stops on the shared outputs, because its final ``check -assert`` refuses two three-state drivers on out_p.
+     - high
+     - The block has its own Yosys script, and its netlist enters the flow through SYNTH_NETLIST_FILES. The script fails on any other net with more than one driver, and the lm\_ cells are dont_touch.
+     - Block flow in CI and the block netlist test, in which a netlist with an ordinary cell on out_p must fail. Not built yet; on signoff/pending.
+   * - 4
+     - The output path (register, lm_mux4_1, polarity logic, lm_ebufn into 50 fF) takes 1.27 to 1.40 ns at ss, longer than the 1 ns clock, and the ss corner was not timed before the ngspice runs.
+     - high
+     - A retiming lm_saff_1 is placed before the output drivers. Each corner has a locked clock (1.0 ns at tt, 1.6 ns at ss), an OpenSTA bench times the routed block with parasitics, and lm_saff_1 has a budget of 0.3 ns for clock-to-Q plus setup at ss.
+     - The block_timing bench (setup and hold slack not negative at each corner) and the prbs7 bench at both corners. Not built yet; on signoff/pending.
+   * - 5
+     - A floating disabled output picks the wrong worst state at 125 C. sg13g2_einvn_2 with TE_B = 1 and A = 0 draws 1.40 nA with Z held low and 0.32 nA with Z floating.
+     - medium
+     - Each disabled vector is measured with Z floating, held at VSS and held at VDD, and the largest counts. The kit neighbour is measured the same way, and Liberty keeps the floating convention.
+     - The worst-state pick test on sg13g2_einvn_2 at ss and tt. Not built yet; on signoff/pending.
+   * - 6
+     - Flip-flop states are undefined. An unforced operating point of the output latch settles near 0.6 V and draws 26 uA, a toggle flop starts at X in Icarus, and a current read 40 ns after a transient is 2 to 7 times the settled value.
+     - medium
+     - The pattern flop is cleared by load through an lm_mux2. Leakage states are set by a transient and then solved as an operating point with .nodeset, and the run fails unless Q and QN sit at the intended rails.
+     - The flip-flop state test (an unforced point is refused, one state is compared with a 3 us transient) and the Icarus mode 2 phase test. Not built yet; on signoff/pending.
+   * - 7
+     - A longer PMOS raises leakage at ss. At 125 C about 100 pA per um flows to the NWell at any length, so L = 0.18 um costs 17 % more at equal drive.
+     - medium
+     - The lever table covers both corners, output stages keep PMOS at 0.13 um, and the cells of the specification are planned without the einvn pair.
+     - The leakage bench at both corners. Not built yet; on signoff/pending.
+   * - 8
+     - Drive read from the kit's cell names is wrong. sg13g2_einvn_2 and sg13g2_ebufn_2 have the drive of sg13g2_inv_1 (2.89 against 2.76 ns/pF), and sg13g2_xor2_1 has half of it, so a kit figure halved for an X1 cell would set a target that cannot be met.
+     - medium
+     - Drive is defined as the measured load slope, each cell is tied to a kit inverter within 10 %, and the kit figure is scaled by the measured drive ratio from the locked neighbour table.
+     - The drive test on every cell. Not built yet; on signoff/pending.
+   * - 9
+     - Characterisation overruns its budget. The planned grid needs about 3,350 transients a corner, 33 minutes on 2 cores with one process per point.
+     - high
+     - Delay tables are 5 by 5 and constraint tables 3 by 3 with an 8-step bisection. One ngspice process runs a whole table with alterparam, at a 20 ps maximum step.
+     - The run count and CPU time that the characteriser prints, against the CI budget. Not built yet; on signoff/pending.
+   * - 10
+     - The block ngspice runs overrun. A 474-transistor stand-in costs 4.2 CPU-s per simulated ns at a 5 ps step, so every seed over 137 clocks at two corners does not fit in 8 minutes.
+     - high
+     - tests/cases holds three seeds, each run in parallel at a 50 ps maximum step, which is compared once with a 5 ps run. Icarus covers all 127 seeds.
+     - The CPU time that the prbs7 bench prints, and the 5 ps comparison run. Not built yet; on signoff/pending.
+   * - 11
+     - Verilog delays taken from the tt tables fall below the range of the ss tables (sg13g2_mux2_1 A0 to X rise is 78 ps at tt, and the ss minimum is 121 ps), which the liberty check refuses.
+     - medium
+     - Each specify value is chosen inside the overlap of every corner's range by a chooser function with its own tests.
+     - The specify chooser test and the ``signoff`` liberty check at both corners. Not built yet; on signoff/pending.
+   * - 12
+     - The platform's make_tracks.tcl places Metal2 on a 0.42 um pitch, so pins and Metal2 drawn at x = 0.48 k miss the router's tracks in six of seven placements.
+     - medium
+     - The block has its own track script (Metal2 at x = 0.48 k, Metal1 at y = 0.42 k). Cells hold no Metal2, and each pin has a Via1 landing on two Metal2 tracks.
+     - Block routing with zero violations in the ``signoff`` routed check. Not built yet; on signoff/pending.
+   * - 13
+     - ngspice exits 0 when a measure fails. Three of four measures failed at the largest slew and load of sg13g2_mux2_1 in a 5 ns window.
+     - medium
+     - The characteriser reads every measure and fails on a missing or non-finite value, and the window is sized from the largest slew and load.
+     - A characteriser test with a window that is too short, which must fail. Not built yet; on signoff/pending.
+
+Cases from a second review
+--------------------------
+
+.. list-table:: Cases from a second review
+   :header-rows: 1
+   :widths: 4 36 40 20
+
+   * - #
+     - Failing case
+     - Proposed fix
+     - Result
+   * - 1
+     - Leakage supplied through input pins is missing from the leakage ratio. A pass-gate core leaks from an input pin through the pass gates into VSS, and no supply current shows it.
+     - Standby leakage is defined as the total static power of all sources (supplies, inputs and held outputs) divided by VDD.
+     - see below
+   * - 2
+     - No block check covers the out_n data, strong = 1, or modes 1 and 3. The planned block checks could pass with the X2 driver of out_n fed inverted data.
+     - Icarus runs all four modes with strong at 0 and at 1, compares out_p and out_n with the model, and checks the enable pin of all four drivers. The level of mode 3 is stated.
+     - see below

@@ -1,0 +1,450 @@
+"""Cell assembly and compaction"""
+
+import math
+from dataclasses import dataclass, field
+
+from leakmux.layout import place, primitives as prim, route
+from leakmux.layout.place import ROWS, RAIL
+from leakmux.layout.primitives import Shape
+from leakmux.netlist import SUPPLIES
+
+SPACED = ("Activ", "GatPoly", "Cont", "Metal1")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+@dataclass
+class Layout:
+    name: str
+    width: float
+    shapes: list
+    pins: dict                      # net -> pin Shape on Metal1
+    directions: dict
+    ports: tuple = ()
+    placement: object = None
+    routing: object = None
+    notes: list = field(default_factory=list)
+
+
+def spacing(rules):
+    return {"Activ": rules.Act.b, "GatPoly": rules.Gat.b, "Cont": rules.Cnt.b, "Metal1": rules.M1.b}
+
+
+def geometry(rules):
+    """Vertical positions every cell shares, from the rule table"""
+    t = rules.template
+    tracks = rules.tracks()
+    low, high = rules.gate_contact_band()
+    half = rules.Cnt.a / 2
+    band = [k for k, y in enumerate(tracks) if y - half >= low - 1e-9 and y + half <= high + 1e-9]
+    if len(band) != 1:
+        raise LayoutError(f"expected one track inside the gate-contact band {low}-{high}, found {len(band)}")
+    return {
+        "tracks": tracks,
+        "band": band[0],
+        "n_bottom": t["nmos_bottom"],
+        "p_top": t["pmos_top"],
+        "n_top_limit": rules.nmos_top_limit(),
+        "p_bottom_limit": rules.pmos_bottom_limit(),
+        "n_contact": tracks[0],
+        "p_contact": tracks[-1],
+    }
+
+
+def check_devices(rules, cell, geo):
+    half = rules.Cnt.a / 2 + rules.Cnt.c
+    for device in cell.devices:
+        if abs(device.length - rules.Gat.a) > 1e-6:
+            raise LayoutError(f"{cell.name}: {device.name} has l={device.length}; the generator draws l={rules.Gat.a}")
+        if device.kind == "N":
+            top = geo["n_bottom"] + device.width
+            if top > geo["n_top_limit"] + 1e-9:
+                raise LayoutError(f"{cell.name}: {device.name} w={device.width} passes NW.d below the well")
+            if top < geo["n_contact"] + half - 1e-9:
+                raise LayoutError(f"{cell.name}: {device.name} w={device.width} is too narrow for a contact")
+        else:
+            bottom = geo["p_top"] - device.width
+            if bottom < geo["p_bottom_limit"] - 1e-9:
+                raise LayoutError(f"{cell.name}: {device.name} w={device.width} passes NW.c inside the well")
+            if bottom > geo["p_contact"] - half + 1e-9:
+                raise LayoutError(f"{cell.name}: {device.name} w={device.width} is too narrow for a contact")
+
+
+def terminals(cell, placement, geo):
+    """Router terminals and rail contacts of one placement"""
+    grid = route.Grid(placement.slots, geo["tracks"], geo["band"])
+    items = []
+    rails = {}
+    seen_gates = set()
+    for (row, slot), device in sorted(placement.gates.items()):
+        if slot in seen_gates:
+            continue
+        seen_gates.add(slot)
+        items.append(route.Terminal(device.gate, ((slot, route.POLY),), "gate"))
+    for span in placement.spans:
+        if not span.contact:
+            continue
+        track = grid.n_track if span.row == "N" else grid.p_track
+        slots = span.slots()
+        if span.net in SUPPLIES:
+            if span.net != RAIL[span.row]:
+                raise LayoutError(f"{cell.name}: {span.net} diffusion in the {span.row} row")
+            rails[(span.row, slots[len(slots) // 2])] = span.net
+            continue
+        items.append(route.Terminal(span.net, tuple((s, track) for s in slots), "diff"))
+    pins = [p for p in cell.signal_ports]
+    return grid, items, rails, pins
+
+
+# per-slot shapes at x = 0
+def slot_shapes(rules, cell, placement, routing, geo):
+    tracks = geo["tracks"]
+    band_y = tracks[geo["band"]]
+    strap = rules.Gat.a / 2
+    m1 = rules.M1.a / 2
+    pin_half = rules.V1.a / 2 + rules.V1.c
+    rail_y = {"VSS": rules.template["vss_y"], "VDD": rules.template["vdd_y"]}
+    shapes = {slot: [] for slot in range(placement.slots)}
+
+    # gates
+    for slot in range(1, placement.slots, 2):
+        n = placement.gates.get(("N", slot))
+        p = placement.gates.get(("P", slot))
+        if not n and not p:
+            continue
+        device = n or p
+        y0 = geo["n_bottom"] - rules.Gat.c if n else band_y - strap
+        y1 = geo["p_top"] + rules.Gat.c if p else band_y + strap
+        shapes[slot].append(prim.gate_line(rules, 0, device.length, y0, y1, device.gate))
+
+    # routed nets
+    pin_nodes = {}
+    for net, r in routing.nets.items():
+        if r.pin:
+            track, first, last = r.pin
+            for s in range(first, last + 1):
+                pin_nodes[(s, track)] = net
+    for net, r in sorted(routing.nets.items()):
+        for slot, level in sorted(r.nodes, key=route.node_key):
+            if level == route.POLY:
+                if slot in r.contacts:
+                    continue
+                shapes[slot].append(prim.box("GatPoly", 0, band_y, strap, strap, net, "strap"))
+            else:
+                half_y = pin_half if (slot, level) in pin_nodes else m1
+                shapes[slot].append(prim.box("Metal1", 0, tracks[level], m1, half_y, net, f"node{level}"))
+        for slot in sorted(r.contacts):
+            shapes[slot].extend(prim.poly_contact(rules, 0, band_y, net))
+        for slot, level in sorted(r.diffusion):
+            shapes[slot].extend(prim.diffusion_contact(rules, 0, tracks[level], net))
+        for edge in r.edges:
+            a, b = sorted(edge, key=route.node_key)
+            if a[0] == b[0] and route.POLY not in (a[1], b[1]):
+                y0, y1 = sorted((tracks[a[1]], tracks[b[1]]))
+                shapes[a[0]].append(Shape("Metal1", -m1, y0, m1, y1, net, "riser"))
+
+    # rail contacts and their straps
+    for (row, slot), net in sorted(routing.rails.items()):
+        y = tracks[routing.grid.n_track if row == "N" else routing.grid.p_track]
+        shapes[slot].extend(prim.diffusion_contact(rules, 0, y, net))
+        shapes[slot].append(Shape("Metal1", -m1, min(y, rail_y[net]), m1, max(y, rail_y[net]), net, "strap"))
+
+    # wider diffusion must pass its gate by Act.c before it steps down
+    for row in ROWS:
+        for number, (first, last) in enumerate(placement.islands[row]):
+            gates = [(slot, placement.gates[(row, slot)]) for slot in range(first + 1, last, 2)
+                     if (row, slot) in placement.gates]
+            for k, (slot, device) in enumerate(gates):
+                reach = device.length / 2 + rules.Act.c
+                for side, other in ((-1, gates[k - 1] if k else None), (1, gates[k + 1] if k + 1 < len(gates) else None)):
+                    if other is None or other[1].width >= device.width - 1e-9:
+                        continue
+                    y0, y1 = row_band(geo, row, other[1].width, device.width)
+                    x0, x1 = (-reach, 0) if side < 0 else (0, reach)
+                    shapes[slot].append(Shape("Activ", x0, y0, x1, y1, f"{row}{number}", "overhang"))
+
+    # island ends, for Act.b between islands
+    enclosure = rules.Cnt.a / 2 + rules.Cnt.c
+    for row in ROWS:
+        y0, y1 = (geo["n_bottom"], geo["n_top_limit"]) if row == "N" else (geo["p_bottom_limit"], geo["p_top"])
+        for number, (first, last) in enumerate(placement.islands[row]):
+            tag = f"{row}{number}"
+            shapes[first].append(Shape("Activ", -enclosure, y0, 0, y1, tag, "end"))
+            shapes[last].append(Shape("Activ", 0, y0, enclosure, y1, tag, "end"))
+    return shapes
+
+
+def row_band(geo, row, narrow, wide):
+    """The part of a wide device's diffusion that a narrower neighbour lacks"""
+    if row == "N":
+        return geo["n_bottom"] + narrow, geo["n_bottom"] + wide
+    return geo["p_top"] - wide, geo["p_top"] - narrow
+
+
+def joined(routing, net, layer, i, j, y0, y1, geo):
+    """True where a straight run of the net's own wire links slots i and j inside y0..y1"""
+    r = routing.nets.get(net)
+    if r is None:
+        return False
+    tracks = geo["tracks"]
+    levels = [route.POLY] if layer == "GatPoly" else range(len(tracks))
+    for level in levels:
+        y = tracks[geo["band"]] if level == route.POLY else tracks[level]
+        if not (y0 - 1e-9 <= y <= y1 + 1e-9):
+            continue
+        if all(frozenset(((s, level), (s + 1, level))) in r.edges for s in range(i, j)):
+            return True
+    return False
+
+
+def separation(rules, a, b, gap):
+    """Least x distance between the edges of two shapes whose y gap is `gap`"""
+    space = spacing(rules)
+    if a.layer == b.layer and a.layer in space:
+        need = space[a.layer]
+    elif {a.layer, b.layer} == {"Cont", "GatPoly"} and "diffusion" in (a.tag, b.tag) and "gate" in (a.tag, b.tag):
+        need = rules.Cnt.f
+    elif {a.layer, b.layer} == {"Activ", "GatPoly"} and "overhang" in (a.tag, b.tag) and "gate" in (a.tag, b.tag):
+        need = rules.Gat.d
+    else:
+        return None
+    if gap >= need - 1e-9:
+        return None
+    return rules.snap_up(math.sqrt(max(need * need - gap * gap, 0.0)))
+
+
+def edge_margins(rules):
+    """Distance of each layer from the cell side: half its spacing, and pSD.c inside the implant"""
+    margin = {layer: rules.snap_up(value / 2) for layer, value in spacing(rules).items()}
+    margin["Activ"] = max(margin["Activ"], rules.snap_up(rules.pSD.c - rules.template["psd_overhang"]))
+    return margin
+
+
+def compact(rules, shapes, routing, geo, bounds=None):
+    """Slot positions: every spacing met, each slot as far left as it can go"""
+    count = len(shapes)
+    bounds = bounds or {}
+    margin = edge_margins(rules)
+    x = [0.0] * count
+    for j in range(count):
+        lowest = bounds.get(j, 0.0)
+        for shape in shapes[j]:
+            if shape.layer in margin:
+                lowest = max(lowest, margin[shape.layer] - shape.x0)
+        for i in range(j):
+            for a in shapes[i]:
+                for b in shapes[j]:
+                    need = pair_distance(rules, a, b, i, j, routing, geo)
+                    if need is not None:
+                        lowest = max(lowest, x[i] + need)
+        x[j] = rules.snap_up(lowest)
+    right = max((x[s] + shape.x1 + margin[shape.layer] for s in range(count) for shape in shapes[s]
+                 if shape.layer in margin), default=0.0)
+    return x, right
+
+
+def pair_distance(rules, a, b, i, j, routing, geo):
+    if a.layer == "Activ" and b.layer == "Activ" and a.net == b.net:
+        return None
+    gap = max(0.0, max(a.y0, b.y0) - min(a.y1, b.y1))
+    if a.layer == b.layer and a.net and a.net == b.net and a.layer in ("Metal1", "GatPoly"):
+        low, high = max(a.y0, b.y0), min(a.y1, b.y1)
+        if high >= low and joined(routing, a.net, a.layer, i, j, low, high, geo):
+            return None
+    need = separation(rules, a, b, gap)
+    if need is None:
+        return None
+    return round(a.x1 - b.x0 + need, 6)
+
+
+def check_same_slot(rules, cell, shapes, routing, geo):
+    for slot, items in shapes.items():
+        for k, a in enumerate(items):
+            for b in items[k + 1:]:
+                if a.layer != b.layer or a.net == b.net or a.layer not in ("Metal1", "GatPoly"):
+                    continue
+                gap = max(a.y0, b.y0) - min(a.y1, b.y1)
+                if gap < spacing(rules)[a.layer] - 1e-9:
+                    raise LayoutError(f"{cell.name}: {a.net} and {b.net} meet on {a.layer} in slot {slot}")
+
+
+def landing_points(rules, width, x0, x1):
+    """Metal2 track positions where a Via1 landing fits inside x0..x1"""
+    half = rules.V1.a / 2 + rules.V1.c1
+    pitch = rules.template["m2_pitch"]
+    first = math.ceil((x0 + half) / pitch - 1e-9)
+    points = []
+    k = first
+    while k * pitch + half <= x1 + 1e-9:
+        if 0 < k * pitch < width - 1e-9:
+            points.append(round(k * pitch, 4))
+        k += 1
+    return points
+
+
+def assemble(rules, cell, placement, routing, geo):
+    shapes = slot_shapes(rules, cell, placement, routing, geo)
+    check_same_slot(rules, cell, shapes, routing, geo)
+    bounds = {}
+    pitch = rules.template["m2_pitch"]
+    m1 = rules.M1.a / 2
+    half = rules.V1.a / 2 + rules.V1.c1
+    for _ in range(20):
+        x, right = compact(rules, shapes, routing, geo, bounds)
+        width = round(math.ceil(right / rules.site - 1e-9) * rules.site, 4)
+        layout = draw(rules, cell, placement, routing, geo, shapes, x, width)
+        short = stretch_pins(rules, layout)
+        if not short:
+            return layout
+        # push the run's last slot right until two landings fit
+        for net in short:
+            track, first, last = routing.nets[net].pin
+            k = math.ceil((x[first] - m1 + half) / pitch - 1e-9)
+            bounds[last] = max(bounds.get(last, 0.0), rules.snap_up((k + 1) * pitch + half - m1))
+    raise LayoutError(f"{cell.name}: pins {', '.join(short)} found no two Via1 landings")
+
+
+def stretch_pins(rules, layout):
+    """Lengthen each pin along its track into free space until two Via1 landings fit"""
+    half = rules.V1.a / 2 + rules.V1.c1
+    pitch = rules.template["m2_pitch"]
+    margin = edge_margins(rules)["Metal1"]
+    metal = [shape for shape in layout.shapes if shape.layer == "Metal1"]
+    short = []
+    for net, pin in sorted(layout.pins.items()):
+        low, high = margin, layout.width - margin
+        for shape in metal:
+            if shape.net == net:
+                continue
+            gap = max(0.0, max(shape.y0, pin.y0) - min(shape.y1, pin.y1))
+            need = separation(rules, shape, pin, gap)
+            if need is None:
+                continue
+            if shape.x1 <= pin.x0 + 1e-9:
+                low = max(low, shape.x1 + need)
+            elif shape.x0 >= pin.x1 - 1e-9:
+                high = min(high, shape.x0 - need)
+            else:
+                raise LayoutError(f"{layout.name}: pin {net} overlaps {shape.net}")
+        best = None
+        k = math.ceil((low + half) / pitch - 1e-9)
+        while (k + 1) * pitch + half <= high + 1e-9:
+            x0 = min(pin.x0, rules.snap(k * pitch - half))
+            x1 = max(pin.x1, rules.snap((k + 1) * pitch + half))
+            if x0 >= low - 1e-9 and x1 <= high + 1e-9 and 0 < k * pitch:
+                grow = (x1 - x0) - (pin.x1 - pin.x0)
+                if best is None or grow < best[0] - 1e-9:
+                    best = (grow, x0, x1)
+            k += 1
+        if best is None:
+            short.append(net)
+            continue
+        _, x0, x1 = best
+        stretched = Shape("Metal1", x0, pin.y0, x1, pin.y1, net, "pin")
+        layout.pins[net] = stretched
+        layout.shapes.append(stretched)
+        metal.append(stretched)
+    return short
+
+
+def draw(rules, cell, placement, routing, geo, shapes, x, width):
+    tracks = geo["tracks"]
+    band_y = tracks[geo["band"]]
+    m1 = rules.M1.a / 2
+    strap = rules.Gat.a / 2
+    pin_half = rules.V1.a / 2 + rules.V1.c
+    out = []
+    for slot, items in shapes.items():
+        for shape in items:
+            if shape.layer == "Activ" and shape.tag in ("end", "overhang"):
+                continue
+            out.append(shape.moved(x[slot]))
+
+    # wires between slots
+    pins = {}
+    for net, r in sorted(routing.nets.items()):
+        pin_edges = set()
+        if r.pin:
+            track, first, last = r.pin
+            pin_edges = {frozenset(((s, track), (s + 1, track))) for s in range(first, last)}
+            pins[net] = Shape("Metal1", x[first] - m1, tracks[track] - pin_half,
+                              x[last] + m1, tracks[track] + pin_half, net, "pin")
+        for edge in sorted(r.edges, key=lambda e: sorted(map(route.node_key, e))):
+            a, b = sorted(edge, key=route.node_key)
+            if a[0] == b[0]:
+                continue
+            if a[1] == route.POLY:
+                out.append(Shape("GatPoly", x[a[0]] - strap, band_y - strap, x[b[0]] + strap, band_y + strap, net, "strap"))
+            else:
+                half = pin_half if edge in pin_edges else m1
+                out.append(Shape("Metal1", x[a[0]] - m1, tracks[a[1]] - half, x[b[0]] + m1, tracks[a[1]] + half, net, "wire"))
+
+    # diffusion
+    for row in ROWS:
+        for first, last in placement.islands[row]:
+            out.extend(diffusion(rules, placement, row, first, last, x, geo))
+
+    # template
+    out.extend(prim.tap_strip(rules, width, "VSS"))
+    out.extend(prim.tap_strip(rules, width, "VDD"))
+    out.extend(prim.wells(rules, width))
+    out.append(prim.outline(rules, width))
+    return Layout(cell.name, width, out, pins, dict(cell.directions), tuple(cell.ports), placement, routing)
+
+
+def diffusion(rules, placement, row, first, last, x, geo):
+    """Activ of one island: each device at its own width, joined at the slots between"""
+    enclosure = rules.Cnt.a / 2 + rules.Cnt.c
+    contact_reach = geo["n_contact"] + enclosure if row == "N" else geo["p_contact"] - enclosure
+
+    def rect(x0, x1, width):
+        if row == "N":
+            y0, y1 = geo["n_bottom"], geo["n_bottom"] + width
+        else:
+            y0, y1 = geo["p_top"] - width, geo["p_top"]
+        return Shape("Activ", x0, y0, x1, y1, None, row)
+
+    gates = [(slot, placement.gates[(row, slot)]) for slot in range(first + 1, last, 2)
+             if (row, slot) in placement.gates]
+    shapes = []
+    for k, (slot, device) in enumerate(gates):
+        left = x[first] - enclosure if k == 0 else x[gates[k - 1][0]] + device.length / 2
+        right = x[last] + enclosure if k == len(gates) - 1 else x[gates[k + 1][0]] - device.length / 2
+        reach = device.length / 2 + rules.Act.c
+        middle_left = min(x[slot - 1], x[slot] - reach) if k else left
+        middle_right = max(x[slot + 1], x[slot] + reach) if k < len(gates) - 1 else right
+        shapes.append(rect(middle_left, middle_right, device.width))
+        if k < len(gates) - 1:
+            narrow = min(device.width, gates[k + 1][1].width)
+            shapes.append(rect(x[slot + 1], x[gates[k + 1][0] - 1], narrow))
+    contact_width = abs(contact_reach - (geo["n_bottom"] if row == "N" else geo["p_top"]))
+    for span in placement.spans:
+        if span.row == row and first <= span.first and span.last <= last and span.contact:
+            for slot in span.slots():
+                shapes.append(rect(x[slot] - enclosure, x[slot] + enclosure, contact_width))
+    return shapes
+
+
+def generate(rules, cell, order=None, nets=None, widen=4, placements=8):
+    """Place, route and draw a cell, widening by whole slots when the channel is full"""
+    geo = geometry(rules)
+    check_devices(rules, cell, geo)
+    failures = []
+    for placement in place.candidates(cell, order)[:placements]:
+        for extra in range(widen + 1):
+            grid, items, rails, pins = terminals(cell, placement, geo)
+            try:
+                routing = route.route(cell.name, grid, items, pins, rails, nets)
+            except route.RouteError as error:
+                failures.append(error)
+                placement = placement.insert(2 * ((placement.slots // 2) // 2))
+                continue
+            try:
+                return assemble(rules, cell, placement, routing, geo)
+            except LayoutError as error:
+                failures.append(error)
+                break
+    last = failures[-1] if failures else "no placement"
+    raise LayoutError(f"no layout after {len(failures)} tries; last: {last}")

@@ -1,0 +1,52 @@
+# leakmux
+
+leakmux is a library of low-leakage standard cells for the IHP SG13G2 process. Every cell is drawn on the sg13g2_stdcell template, so it abuts the kit's own cells and routes beside them in the same rows. The layout is drawn by a Python generator from the kit's rule values, and nothing in it is drawn by hand. Each cell is designed to leak less in standby than its kit neighbour at equal drive.
+
+## What you need
+
+You need the IHP kit ihp-sg13g2 under `$PDK_ROOT`, and these commands on your PATH:
+
+- python3, version 3.11 or later
+- ngspice, magic, netgen and klayout
+- `signoff`, the sign-off command, which the project needs and does not ship
+
+The Python packages are gdstk, networkx and pytest, all served on PyPI. The Makefile installs them into its own virtual environment, so you do not install them yourself.
+
+## Building and testing
+
+On a fresh machine, these two commands do all of the set-up:
+
+```
+make library
+make test
+```
+
+`make library` creates the virtual environment in build/venv, installs the package in it, and runs `leakmux build`, which builds every cell listed in signoff/leakmux.toml. GDS goes to build/gds and LEF to lef/. To build only some cells, run `build/venv/bin/leakmux build lm_mux2_1`.
+
+`make test` builds the library, runs pytest, runs the whole `signoff run signoff/leakmux.toml`, and then prints signoff/pending. It fails if pytest or `signoff` fails. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is a signed-off result. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
+
+`make extract` writes the extracted netlists with `signoff extract`, and `make clean` removes build/. CI runs `.ci/run`, which checks the tools and the kit, then runs the same make targets and prints the time of each stage.
+
+## Cells
+
+The supply pins are VDD and VSS on every cell.
+
+| cell | function | pins | kit neighbour |
+|---|---|---|---|
+| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 |
+| lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 |
+
+signoff/pending lists the cells that are not built yet and the requirements that are not met yet.
+
+## Source tree
+
+| path | contents |
+|---|---|
+| src/leakmux/ | the generator package (rule table, layout, command line) |
+| tech/sg13g2_rules.toml | the rule table, generated from the kit by tools/make_rules.py |
+| cells/ | the CDL netlist and generator call of each cell |
+| lef/ | the LEF of each cell |
+| verilog/ | the Verilog model of each cell |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, with own inputs in tests/cases and fault patches in tests/faults |
+| doc/ | documents, including the table of the design review and how each finding is covered |
