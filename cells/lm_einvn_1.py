@@ -1,6 +1,9 @@
 # lm_einvn_1 generator call
 CALL = {
-    "order": {"N": "MN1A MN2A MN2B MN1B MN0", "P": "MP1A MP2A MP2B MP1B MP0"},
+    "order": {
+        "N": "VSS MN1A:A n1a MN2A:te Z MN2B:te n1b MN1B:A VSS MN0:TE_B te",
+        "P": "VDD MP1A:A p1a MP2A:TE_B Z MP2B:TE_B p1b MP1B:A VDD MP0:TE_B te",
+    },
     "nets": ["te", "A", "TE_B", "Z"],
     "widen": 0,
 }

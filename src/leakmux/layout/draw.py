@@ -74,7 +74,7 @@ def check_devices(rules, cell, geo):
 
 def terminals(cell, placement, geo):
     """Router terminals and rail contacts of one placement"""
-    grid = route.Grid(placement.slots, geo["tracks"], geo["band"])
+    grid = route.Grid(placement.slots, geo["tracks"], geo["band"], legal=geo["tracks"])
     items = []
     rails = {}
     seen_gates = set()

@@ -1,6 +1,6 @@
 """Two-row placement"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import networkx as nx
 
@@ -173,8 +173,8 @@ def assign_slots(n_gates, p_gates, pairs):
     return slot, max(free, nxt["N"], nxt["P"]) - 1
 
 
-def build(cell, n_islands, p_islands):
-    devices = {d.name: d for d in cell.devices}
+def build(cell, n_islands, p_islands, devices=None):
+    devices = devices or {d.name: d for d in cell.devices}
     islands = {"N": n_islands, "P": p_islands}
     lists = {row: gate_list(islands[row], devices) for row in ROWS}
     pairs = align(lists["N"], lists["P"])
@@ -182,7 +182,7 @@ def build(cell, n_islands, p_islands):
     placement = Placement(slots=count + 1)
 
     touches = {}
-    for device in cell.devices:
+    for device in devices.values():
         for net in (device.source, device.drain):
             touches.setdefault(net, []).append(device.name)
         touches.setdefault(device.gate, []).append(device.name + ":g")
@@ -228,15 +228,12 @@ def net_spread(cell, placement):
 
 def candidates(cell, order=None, limit=40):
     """Placements best first: most aligned gates, fewest slots, shortest nets"""
+    if order:
+        return [from_sticks(cell, order)]
     covers = {row: trail_covers(cell.row(row)) for row in ROWS}
     for row in ROWS:
         if not covers[row]:
             raise PlacementError(f"{cell.name}: no {row} diffusion order found")
-        if order and row in order:
-            wanted = order[row].split()
-            covers[row] = [c for c in covers[row] if _names(c) == wanted]
-            if not covers[row]:
-                raise PlacementError(f"{cell.name}: the {row} order {order[row]!r} is not a diffusion path")
     scored = []
     for n_cover in covers["N"]:
         for p_cover in covers["P"]:
@@ -247,10 +244,40 @@ def candidates(cell, order=None, limit=40):
     return [placement for _, placement in scored[:limit]]
 
 
-def _names(cover):
-    out = []
-    for number, island in enumerate(cover):
-        if number:
-            out.append("|")
-        out.extend(island[1::2])
-    return out
+def from_sticks(cell, sticks):
+    """Placement from a stick diagram per row: net DEVICE:GATE net ... with | between islands
+
+    The layout follows the sticks; sizes come from the schematic, and LVS compares the two.
+    """
+    known = {d.name: d for d in cell.devices}
+    devices = {}
+    islands = {}
+    for row in ROWS:
+        if row not in sticks:
+            raise PlacementError(f"{cell.name}: the order gives no {row} row")
+        islands[row] = []
+        for text in sticks[row].split("|"):
+            tokens = text.split()
+            if len(tokens) < 3 or len(tokens) % 2 == 0:
+                raise PlacementError(f"{cell.name}: {row} island {text.strip()!r} must read net DEVICE:GATE net ...")
+            island = []
+            for k, token in enumerate(tokens):
+                if k % 2 == 0:
+                    island.append(token)
+                    continue
+                name, sep, gate = token.partition(":")
+                if not sep or not gate:
+                    raise PlacementError(f"{cell.name}: {token!r} must read DEVICE:GATE")
+                if name not in known:
+                    raise PlacementError(f"{cell.name}: the order names {name}, which the schematic lacks")
+                if known[name].kind != row:
+                    raise PlacementError(f"{cell.name}: {name} is not in the {row} row")
+                if name in devices:
+                    raise PlacementError(f"{cell.name}: the order names {name} twice")
+                devices[name] = replace(known[name], gate=gate, source=tokens[k - 1], drain=tokens[k + 1])
+                island.append(name)
+            islands[row].append(tuple(island))
+    missing = sorted(set(known) - set(devices))
+    if missing:
+        raise PlacementError(f"{cell.name}: the order leaves out {', '.join(missing)}")
+    return build(cell, islands["N"], islands["P"], devices)

@@ -31,8 +31,14 @@ class Grid:
     band: int                # index of the track that holds gate contacts
     n_track: int = 0         # where NMOS diffusion contacts sit
     p_track: int = -1        # where PMOS diffusion contacts sit
+    legal: tuple = None      # the rule table's legal tracks
 
     def __post_init__(self):
+        if self.legal is not None:
+            for y in self.tracks:
+                if not any(abs(y - legal) < 1e-6 for legal in self.legal):
+                    raise RouteError("grid", [], f"no trunk at y = {y}: legal Metal1 tracks are "
+                                     + ", ".join(f"{t:g}" for t in self.legal))
         if self.p_track < 0:
             self.p_track = len(self.tracks) - 1
 
