@@ -17,8 +17,10 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir -e .
 	touch $@
 
+# Run the tree's own source, so that a copy of the project (as signoff makes for
+# each fault) builds with its own generator and not the one the venv points at.
 library: venv
-	$(VENV)/bin/leakmux build
+	PYTHONPATH=src $(VENV)/bin/python -m leakmux.cli build
 
 extract: library
 	signoff extract $(CONFIG)

@@ -5,5 +5,6 @@ CALL = {
         "P": "VDD MP1A:A p1a MP2A:TE_B Z MP2B:TE_B p1b MP1B:A VDD MP0:TE_B te",
     },
     "nets": ["te", "A", "TE_B", "Z"],
+    "pin_lengths": [0],
     "widen": 0,
 }

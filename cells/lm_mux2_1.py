@@ -1,9 +1,10 @@
 # lm_mux2_1 generator call
 CALL = {
     "order": {
-        "N": "X MN5:mid VSS MN1:A0 n0 MN2:sb mid MN4:S n1 MN3:A1 VSS MN0:S sb",
-        "P": "X MP5:mid VDD MP1:A0 p0 MP2:S mid MP4:sb p1 MP3:A1 VDD MP0:S sb",
+        "N": "sb MN0:S VSS MN3:A1 n1 MN4:S mid MN2:sb n0 MN1:A0 VSS MN5:mid X",
+        "P": "sb MP0:S VDD MP3:A1 p1 MP4:sb mid MP2:S p0 MP1:A0 VDD MP5:mid X",
     },
-    "nets": ["sb", "A1", "S", "mid", "A0", "X"],
+    "nets": ["S", "mid", "sb", "A0", "A1", "X"],
+    "pin_lengths": [2],
     "widen": 0,
 }

@@ -54,11 +54,11 @@ def read_cdl(path, cell=None):
     if not path.is_file():
         raise NetlistError(f"schematic {path} not found")
     lines = []
-    for raw in path.read_text().splitlines():
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
         if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+            lines[-1] = (number, lines[-1][1] + " " + raw[1:])
         else:
-            lines.append((len(lines) + 1, raw))
+            lines.append((number, raw))
 
     name = ports = None
     directions = {}

@@ -104,7 +104,6 @@ def slot_shapes(rules, cell, placement, routing, geo):
     band_y = tracks[geo["band"]]
     strap = rules.Gat.a / 2
     m1 = rules.M1.a / 2
-    pin_half = rules.V1.a / 2 + rules.V1.c
     rail_y = {"VSS": rules.template["vss_y"], "VDD": rules.template["vdd_y"]}
     shapes = {slot: [] for slot in range(placement.slots)}
 
@@ -120,12 +119,6 @@ def slot_shapes(rules, cell, placement, routing, geo):
         shapes[slot].append(prim.gate_line(rules, 0, device.length, y0, y1, device.gate))
 
     # routed nets
-    pin_nodes = {}
-    for net, r in routing.nets.items():
-        if r.pin:
-            track, first, last = r.pin
-            for s in range(first, last + 1):
-                pin_nodes[(s, track)] = net
     for net, r in sorted(routing.nets.items()):
         for slot, level in sorted(r.nodes, key=route.node_key):
             if level == route.POLY:
@@ -133,8 +126,7 @@ def slot_shapes(rules, cell, placement, routing, geo):
                     continue
                 shapes[slot].append(prim.box("GatPoly", 0, band_y, strap, strap, net, "strap"))
             else:
-                half_y = pin_half if (slot, level) in pin_nodes else m1
-                shapes[slot].append(prim.box("Metal1", 0, tracks[level], m1, half_y, net, f"node{level}"))
+                shapes[slot].append(prim.box("Metal1", 0, tracks[level], m1, m1, net, f"node{level}"))
         for slot in sorted(r.contacts):
             shapes[slot].extend(prim.poly_contact(rules, 0, band_y, net))
         for slot, level in sorted(r.diffusion):
@@ -288,65 +280,100 @@ def assemble(rules, cell, placement, routing, geo):
     shapes = slot_shapes(rules, cell, placement, routing, geo)
     check_same_slot(rules, cell, shapes, routing, geo)
     bounds = {}
-    pitch = rules.template["m2_pitch"]
-    m1 = rules.M1.a / 2
-    half = rules.V1.a / 2 + rules.V1.c1
     for _ in range(20):
         x, right = compact(rules, shapes, routing, geo, bounds)
         width = round(math.ceil(right / rules.site - 1e-9) * rules.site, 4)
         layout = draw(rules, cell, placement, routing, geo, shapes, x, width)
-        short = stretch_pins(rules, layout)
+        short = place_pins(rules, layout, geo)
         if not short:
             return layout
-        # push the run's last slot right until two landings fit
+        # no room anywhere: open the slots after the pin's own Metal1
         for net in short:
-            track, first, last = routing.nets[net].pin
-            k = math.ceil((x[first] - m1 + half) / pitch - 1e-9)
-            bounds[last] = max(bounds.get(last, 0.0), rules.snap_up((k + 1) * pitch + half - m1))
-    raise LayoutError(f"{cell.name}: pins {', '.join(short)} found no two Via1 landings")
+            slots = sorted({slot for slot, level in routing.nets[net].nodes if level != route.POLY})
+            last = slots[-1] + 1 if slots[-1] + 1 < len(x) else slots[-1]
+            bounds[last] = rules.snap_up(x[last] + rules.template["m2_pitch"] / 2)
+    raise LayoutError(f"{cell.name}: pins {', '.join(short)} found no room for two Via1 landings")
 
 
-def stretch_pins(rules, layout):
-    """Lengthen each pin along its track into free space until two Via1 landings fit"""
+def landing_pair(rules, low, high, x0, x1, fits=lambda left, right: True):
+    """Shortest bar that holds x0..x1 and two Via1 landings on Metal2 tracks, inside low..high"""
     half = rules.V1.a / 2 + rules.V1.c1
     pitch = rules.template["m2_pitch"]
+    best = None
+    k = max(1, math.ceil((low + half) / pitch - 1e-9))
+    while (k + 1) * pitch + half <= high + 1e-9:
+        left = min(x0, rules.snap(k * pitch - half))
+        right = max(x1, rules.snap((k + 1) * pitch + half))
+        if left >= low - 1e-9 and right <= high + 1e-9 and fits(left, right):
+            if best is None or right - left < best[1] - best[0] - 1e-9:
+                best = (left, right)
+        k += 1
+    return best
+
+
+def place_pins(rules, layout, geo):
+    """A Metal1 bar on a legal track for each pin, touching its own net, with two Via1 landings"""
+    bar_half = rules.V1.a / 2 + rules.V1.c
     margin = edge_margins(rules)["Metal1"]
+    band_y = geo["tracks"][geo["band"]]
     metal = [shape for shape in layout.shapes if shape.layer == "Metal1"]
     short = []
-    for net, pin in sorted(layout.pins.items()):
-        low, high = margin, layout.width - margin
-        for shape in metal:
-            if shape.net == net:
-                continue
-            gap = max(0.0, max(shape.y0, pin.y0) - min(shape.y1, pin.y1))
-            need = separation(rules, shape, pin, gap)
-            if need is None:
-                continue
-            if shape.x1 <= pin.x0 + 1e-9:
-                low = max(low, shape.x1 + need)
-            elif shape.x0 >= pin.x1 - 1e-9:
-                high = min(high, shape.x0 - need)
-            else:
-                raise LayoutError(f"{layout.name}: pin {net} overlaps {shape.net}")
-        best = None
-        k = math.ceil((low + half) / pitch - 1e-9)
-        while (k + 1) * pitch + half <= high + 1e-9:
-            x0 = min(pin.x0, rules.snap(k * pitch - half))
-            x1 = max(pin.x1, rules.snap((k + 1) * pitch + half))
-            if x0 >= low - 1e-9 and x1 <= high + 1e-9 and 0 < k * pitch:
-                grow = (x1 - x0) - (pin.x1 - pin.x0)
-                if best is None or grow < best[0] - 1e-9:
-                    best = (grow, x0, x1)
-            k += 1
-        if best is None:
+    for net in sorted(layout.pins):
+        options = []
+        own = [shape for shape in metal if shape.net == net]
+        for y in geo["tracks"]:
+            for shape in own:
+                if not (shape.y0 - 1e-9 <= y <= shape.y1 + 1e-9):
+                    continue
+                bar = Shape("Metal1", shape.x0, y - bar_half, shape.x1, y + bar_half, net, "pin")
+                window = free_window(rules, metal, bar, margin, layout.width)
+                if window is None:
+                    continue
+                pair = landing_pair(rules, window[0], window[1], bar.x0, bar.x1,
+                                    lambda left, right: clear_of_own(rules, own, bar, left, right))
+                if pair:
+                    options.append((round(pair[1] - pair[0], 4), -abs(y - band_y), pair[0], y, pair))
+        if not options:
             short.append(net)
             continue
-        _, x0, x1 = best
-        stretched = Shape("Metal1", x0, pin.y0, x1, pin.y1, net, "pin")
-        layout.pins[net] = stretched
-        layout.shapes.append(stretched)
-        metal.append(stretched)
+        _, _, _, y, (x0, x1) = min(options)
+        bar = Shape("Metal1", x0, y - bar_half, x1, y + bar_half, net, "pin")
+        layout.pins[net] = bar
+        layout.shapes.append(bar)
+        metal.append(bar)
     return short
+
+
+def clear_of_own(rules, own, bar, left, right):
+    """A bar must either join each of its net's own shapes or keep M1.b from it"""
+    for shape in own:
+        gap_y = max(0.0, max(shape.y0, bar.y0) - min(shape.y1, bar.y1))
+        gap_x = max(0.0, max(shape.x0, left) - min(shape.x1, right))
+        if gap_x <= 1e-9 and gap_y <= 1e-9:
+            continue
+        need = separation(rules, shape, bar, gap_y)
+        if need is not None and gap_x < need - 1e-9:
+            return False
+    return True
+
+
+def free_window(rules, metal, bar, low, high_edge):
+    """How far a bar may stretch along its track before it meets another net's Metal1"""
+    low, high = low, high_edge - low
+    for shape in metal:
+        if shape.net == bar.net:
+            continue
+        gap = max(0.0, max(shape.y0, bar.y0) - min(shape.y1, bar.y1))
+        need = separation(rules, shape, bar, gap)
+        if need is None:
+            continue
+        if shape.x1 + need <= bar.x0 + 1e-9:
+            low = max(low, shape.x1 + need)
+        elif shape.x0 - need >= bar.x1 - 1e-9:
+            high = min(high, shape.x0 - need)
+        else:
+            return None
+    return low, high
 
 
 def draw(rules, cell, placement, routing, geo, shapes, x, width):
@@ -367,10 +394,7 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
     for net, r in sorted(routing.nets.items()):
         pin_edges = set()
         if r.pin:
-            track, first, last = r.pin
-            pin_edges = {frozenset(((s, track), (s + 1, track))) for s in range(first, last)}
-            pins[net] = Shape("Metal1", x[first] - m1, tracks[track] - pin_half,
-                              x[last] + m1, tracks[track] + pin_half, net, "pin")
+            pins[net] = None
         for edge in sorted(r.edges, key=lambda e: sorted(map(route.node_key, e))):
             a, b = sorted(edge, key=route.node_key)
             if a[0] == b[0]:
@@ -378,7 +402,7 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
             if a[1] == route.POLY:
                 out.append(Shape("GatPoly", x[a[0]] - strap, band_y - strap, x[b[0]] + strap, band_y + strap, net, "strap"))
             else:
-                half = pin_half if edge in pin_edges else m1
+                half = m1
                 out.append(Shape("Metal1", x[a[0]] - m1, tracks[a[1]] - half, x[b[0]] + m1, tracks[a[1]] + half, net, "wire"))
 
     # diffusion
@@ -427,24 +451,26 @@ def diffusion(rules, placement, row, first, last, x, geo):
     return shapes
 
 
-def generate(rules, cell, order=None, nets=None, widen=4, placements=8):
-    """Place, route and draw a cell, widening by whole slots when the channel is full"""
+def generate(rules, cell, order=None, nets=None, widen=4, placements=8, pin_lengths=(0, 1, 2, 3)):
+    """Place, route and draw a cell; keep the narrowest of the pin-run lengths tried
+
+    Where the channel is full, the placement is widened by one slot pair at a time.
+    """
     geo = geometry(rules)
     check_devices(rules, cell, geo)
     failures = []
     for placement in place.candidates(cell, order)[:placements]:
         for extra in range(widen + 1):
             grid, items, rails, pins = terminals(cell, placement, geo)
-            try:
-                routing = route.route(cell.name, grid, items, pins, rails, nets)
-            except route.RouteError as error:
-                failures.append(error)
-                placement = placement.insert(2 * ((placement.slots // 2) // 2))
-                continue
-            try:
-                return assemble(rules, cell, placement, routing, geo)
-            except LayoutError as error:
-                failures.append(error)
-                break
+            layouts = []
+            for length in pin_lengths:
+                try:
+                    routing = route.route(cell.name, grid, items, pins, rails, nets, pin_length=length)
+                    layouts.append(assemble(rules, cell, placement, routing, geo))
+                except (route.RouteError, LayoutError) as error:
+                    failures.append(error)
+            if layouts:
+                return min(layouts, key=lambda layout: layout.width)
+            placement = placement.insert(2 * ((placement.slots // 2) // 2))
     last = failures[-1] if failures else "no placement"
     raise LayoutError(f"no layout after {len(failures)} tries; last: {last}")

@@ -128,8 +128,9 @@ def net_order(terminals, grid):
 
 
 class Router:
-    def __init__(self, cell_name, grid, terminals, pins, rails):
+    def __init__(self, cell_name, grid, terminals, pins, rails, pin_length=2):
         self.cell = cell_name
+        self.pin_length = pin_length
         self.grid = grid
         self.terminals = {}
         for terminal in terminals:
@@ -182,14 +183,14 @@ class Router:
                     owner[node] = net
         return owner
 
-    def run(self, order, rounds=30):
+    def run(self, order, rounds=100):
         """Negotiated congestion: nets may share nodes at a price that grows until none do"""
         owner = self.held()
         history = {}
         usage = {}
         routes = {}
         for number in range(rounds):
-            pressure = 0.5 * (1.6 ** number)
+            pressure = 0.5 * (1.1 ** number)
             for net in order:
                 if net in routes:
                     for node in routes[net].nodes:
@@ -272,7 +273,7 @@ class Router:
             self.add_path(route, path)
             if terminal.kind == "diff":
                 route.diffusion.add(path[-1])
-        if net in self.pins and not self.add_pin(route, owner, usage, history, pressure):
+        if net in self.pins and not self.add_pin(route, owner, usage, history, pressure, self.pin_length):
             return None
         return route
 
@@ -284,7 +285,7 @@ class Router:
         route.nodes |= set(path)
 
     def add_pin(self, route, owner, usage, history, pressure, length=2):
-        """Horizontal Metal1 run over `length` slot steps that a Via1 can land on"""
+        """Metal1 for a pin: a run over `length` slot steps (the drawing then finds room for a Via1 bar)"""
         best = None
         for track in range(len(self.grid.tracks)):
             for first in range(0, self.grid.slots - length):
@@ -299,7 +300,7 @@ class Router:
                     if not found:
                         continue
                     cost, path = found
-                key = (cost + price, first, track)
+                key = (cost + price + (1.0 if track == self.grid.band else 0.0), first, track)
                 if best is None or key < best[0]:
                     best = (key, run, path, track, first)
         if best is None:
@@ -312,9 +313,9 @@ class Router:
         return True
 
 
-def route(cell_name, grid, terminals, pins, rails, order=None, attempts=24):
-    """Route every net; on a failure try the failed net first, then other orders, up to a count"""
-    router = Router(cell_name, grid, terminals, pins, rails)
+def route(cell_name, grid, terminals, pins, rails, order=None, attempts=24, pin_length=2):
+    """Route every net; on a failure try other net orders, up to a count"""
+    router = Router(cell_name, grid, terminals, pins, rails, pin_length)
     first = list(order) if order else net_order(terminals, grid)
     if order and sorted(order) != sorted(net_order(terminals, grid)):
         raise RouteError(cell_name, set(order) ^ set(net_order(terminals, grid)), "the given net order names other nets")
