@@ -11,6 +11,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from leakmux import cli
 from leakmux import ROOT
 from leakmux import rules as rule_table
 from leakmux.layout import draw, lef
@@ -377,15 +378,11 @@ def test_band_track_at_limit(rules):
 
 @pytest.fixture(scope="module")
 def mux2():
-    call = runpy.run_path(str(ROOT / "cells" / "lm_mux2_1.py"))["CALL"]
-    cell = read_cdl(ROOT / "cells" / "lm_mux2_1.cdl", "lm_mux2_1")
-    return cell, call
+    return "lm_mux2_1"
 
 
 def write_mux2(rules, mux2, path):
-    cell, call = mux2
-    layout = draw.generate(rules, cell, order=call["order"], nets=call["nets"],
-                           widen=call.get("widen", 4), placements=call.get("placements", 8))
+    layout = cli.layout_of(mux2, rules)
     lef.write_gds(rules, layout, path)
     return path.read_bytes()
 

@@ -34,12 +34,17 @@ def generator_call(cell):
     return call
 
 
-def build(cell, rules, gds_dir, lef_dir):
+def layout_of(cell, rules):
+    """Generate one cell from its schematic and generator call"""
     call = generator_call(cell)
     netlist = read_cdl(ROOT / "cells" / f"{cell}.cdl", cell)
-    layout = draw.generate(rules, netlist, order=call.get("order"), nets=call.get("nets"),
-                           widen=call.get("widen", 4), placements=call.get("placements", 8),
-                           pin_lengths=tuple(call.get("pin_lengths", (0, 1, 2, 3))))
+    return draw.generate(rules, netlist, order=call.get("order"), nets=call.get("nets"),
+                         widen=call.get("widen", 4), placements=call.get("placements", 8),
+                         pin_lengths=tuple(call.get("pin_lengths", (0, 1, 2, 3))))
+
+
+def build(cell, rules, gds_dir, lef_dir):
+    layout = layout_of(cell, rules)
     gds_dir.mkdir(parents=True, exist_ok=True)
     lef_dir.mkdir(parents=True, exist_ok=True)
     gds_path = gds_dir / f"{cell}.gds"

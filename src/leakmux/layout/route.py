@@ -321,6 +321,9 @@ def route(cell_name, grid, terminals, pins, rails, order=None, attempts=24, pin_
         raise RouteError(cell_name, set(order) ^ set(net_order(terminals, grid)), "the given net order names other nets")
     tried = set()
     queue = [first]
+    if order:
+        # a stated order is tried alone, so that a call that no longer routes fails fast
+        attempts = 1
     queue.extend(list(p) for p in itertools.permutations(first))
     failures = {}
     for candidate in queue:
