@@ -6,7 +6,7 @@ CONFIG := signoff/leakmux.toml
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv library extract test clean
+.PHONY: venv library views extract test clean
 
 venv: $(VENV)/.installed
 
@@ -21,6 +21,10 @@ $(VENV)/.installed: pyproject.toml
 # each fault) builds with its own generator and not the one the venv points at.
 library: venv
 	PYTHONPATH=src $(VENV)/bin/python -m leakmux.cli build
+
+# Copy the LEF just built over the committed views, after a layout change.
+views: library
+	cp build/lef/*.lef lef/
 
 extract: library
 	signoff extract $(CONFIG)

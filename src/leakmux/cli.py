@@ -63,7 +63,7 @@ def main(argv=None):
     builder = commands.add_parser("build", help="generate GDS and LEF of cells")
     builder.add_argument("cells", nargs="*")
     builder.add_argument("--gds", default=str(ROOT / "build" / "gds"))
-    builder.add_argument("--lef", default=str(ROOT / "lef"))
+    builder.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     builder.add_argument("--rules", default=None)
     args = parser.parse_args(argv)
 

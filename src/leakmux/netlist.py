@@ -7,7 +7,8 @@ from pathlib import Path
 MODELS = {"sg13_lv_nmos": "N", "sg13_lv_pmos": "P"}
 SUPPLIES = ("VDD", "VSS")
 
-UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+# sizes in um; a bare number is in metres, as SPICE reads it
+UNITS = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
 
 
 class NetlistError(ValueError):
@@ -129,6 +130,9 @@ def read_cdl(path, cell=None):
     for port in ports:
         if port not in used and port not in SUPPLIES:
             raise NetlistError(f"{path}: port {port} is not connected to any device")
+    for port in ports:
+        if port not in SUPPLIES and directions.get(port) not in ("I", "O", "B"):
+            raise NetlistError(f"{path}: port {port} has no direction (I, O or B) in a *.PININFO line")
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise NetlistError(f"{path}: device names repeat")

@@ -1,5 +1,6 @@
 """Cell assembly and compaction"""
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -56,6 +57,9 @@ def geometry(rules):
 def check_devices(rules, cell, geo):
     half = rules.Cnt.a / 2 + rules.Cnt.c
     for device in cell.devices:
+        for name, size in (("w", device.width), ("l", device.length)):
+            if abs(size / rules.grid - round(size / rules.grid)) > 1e-6:
+                raise LayoutError(f"{cell.name}: {device.name} has {name}={size}, off the {rules.grid} um grid")
         if abs(device.length - rules.Gat.a) > 1e-6:
             raise LayoutError(f"{cell.name}: {device.name} has l={device.length}; the generator draws l={rules.Gat.a}")
         if device.kind == "N":
@@ -221,7 +225,8 @@ def compact(rules, shapes, routing, geo, bounds=None):
     margin = edge_margins(rules)
     x = [0.0] * count
     for j in range(count):
-        lowest = bounds.get(j, 0.0)
+        # a slot never passes the one before it, even where nothing in it needs spacing
+        lowest = max(bounds.get(j, 0.0), x[j - 1] if j else 0.0)
         for shape in shapes[j]:
             if shape.layer in margin:
                 lowest = max(lowest, margin[shape.layer] - shape.x0)
@@ -311,14 +316,35 @@ def landing_pair(rules, low, high, x0, x1, fits=lambda left, right: True):
     return best
 
 
-def place_pins(rules, layout, geo):
-    """A Metal1 bar on a legal track for each pin, touching its own net, with two Via1 landings"""
+def place_pins(rules, layout, geo, orders=120):
+    """A Metal1 bar on a legal track for each pin, touching its own net, with two Via1 landings
+
+    Pins are placed one after another, each taking its shortest bar; the first pin order in which
+    every pin fits is kept, up to a fixed count of orders.
+    """
+    metal = [shape for shape in layout.shapes if shape.layer == "Metal1"]
+    best = None
+    for order in itertools.islice(itertools.permutations(sorted(layout.pins)), orders):
+        bars, short = pin_bars(rules, layout, geo, metal, order)
+        if best is None or len(short) < len(best[1]):
+            best = (bars, short)
+        if not short:
+            break
+    bars, short = best
+    for net, bar in bars.items():
+        layout.pins[net] = bar
+        layout.shapes.append(bar)
+    return short
+
+
+def pin_bars(rules, layout, geo, metal, order):
     bar_half = rules.V1.a / 2 + rules.V1.c
     margin = edge_margins(rules)["Metal1"]
     band_y = geo["tracks"][geo["band"]]
-    metal = [shape for shape in layout.shapes if shape.layer == "Metal1"]
+    metal = list(metal)
+    bars = {}
     short = []
-    for net in sorted(layout.pins):
+    for net in order:
         options = []
         own = [shape for shape in metal if shape.net == net]
         for y in geo["tracks"]:
@@ -338,10 +364,9 @@ def place_pins(rules, layout, geo):
             continue
         _, _, _, y, (x0, x1) = min(options)
         bar = Shape("Metal1", x0, y - bar_half, x1, y + bar_half, net, "pin")
-        layout.pins[net] = bar
-        layout.shapes.append(bar)
+        bars[net] = bar
         metal.append(bar)
-    return short
+    return bars, short
 
 
 def clear_of_own(rules, own, bar, left, right):
@@ -437,8 +462,14 @@ def diffusion(rules, placement, row, first, last, x, geo):
         left = x[first] - enclosure if k == 0 else x[gates[k - 1][0]] + device.length / 2
         right = x[last] + enclosure if k == len(gates) - 1 else x[gates[k + 1][0]] - device.length / 2
         reach = device.length / 2 + rules.Act.c
-        middle_left = min(x[slot - 1], x[slot] - reach) if k else left
-        middle_right = max(x[slot + 1], x[slot] + reach) if k < len(gates) - 1 else right
+        middle_left = left
+        if k:
+            previous = x[gates[k - 1][0]] + gates[k - 1][1].length / 2
+            middle_left = max(previous, min(x[slot - 1], x[slot] - reach))
+        middle_right = right
+        if k < len(gates) - 1:
+            following = x[gates[k + 1][0]] - gates[k + 1][1].length / 2
+            middle_right = min(following, max(x[slot + 1], x[slot] + reach))
         shapes.append(rect(middle_left, middle_right, device.width))
         if k < len(gates) - 1:
             narrow = min(device.width, gates[k + 1][1].width)
@@ -463,7 +494,11 @@ def generate(rules, cell, order=None, nets=None, widen=4, placements=8, pin_leng
         for extra in range(widen + 1):
             grid, items, rails, pins = terminals(cell, placement, geo)
             layouts = []
-            for length in pin_lengths:
+            # the call's pin-run lengths first; the others only if none of those gives a layout
+            lengths = list(pin_lengths) + [n for n in range(4) if n not in pin_lengths]
+            for number, length in enumerate(lengths):
+                if layouts and number >= len(pin_lengths):
+                    break
                 try:
                     routing = route.route(cell.name, grid, items, pins, rails, nets, pin_length=length)
                     layouts.append(assemble(rules, cell, placement, routing, geo))
