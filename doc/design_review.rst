@@ -17,8 +17,8 @@ The table below is the project's own record of those findings. Each row names th
    * - 1
      - The router cannot complete lm_mux2_1. Only one channel track (y = 1.68) lies between the rows at kit widths, S and S_B form a cycle in the vertical constraint graph, and Metal1 branches that cross Metal1 trunks are shorts that a two-layer model misses.
      - high
-     - GatPoly straps in the channel serve as the crossing layer, and same-layer conflicts are edges of the constraint graph. Fingers are folded to leave three channel tracks (y = 1.26, 1.68 and 2.10), the cell may widen by a bounded number of whole sites, and cells hold no Metal2.
-     - tests/test_route.py (the mux2 select crossing, a cross-coupled pair, an overfull channel that must fail). ``signoff`` drc and lvs on lm_mux2_1 and lm_einvn_1 in CI. The router cases on the real mux2_1 and mux4_1 net lists, and drc and lvs of the other cells, are not built yet; on signoff/pending.
+     - As built (see the document "Layout generator"): the router works on all six legal tracks, with diffusion contacts on the outer two, and GatPoly straps at the gate-contact track are the crossing layer. Nets are ordered by a topological sort of the constraint graph and routed by negotiated congestion, so a net never shares a node. The placement may widen by slot pairs a bounded number of times, and cells hold no Metal2.
+     - tests/test_route.py (the mux2 select crossing, a cross-coupled pair, an overfull channel that must fail). ``signoff`` drc and lvs on lm_mux2_1 and lm_einvn_1 in CI. A cross-coupled pair with reversed outputs does not route and is a listed miss. The router case on the real mux4_1 net list, and drc and lvs of the other cells, are not built yet; on signoff/pending.
    * - 2
      - The tracks at y = 0.42 and 3.36 are 0.12 um from the 0.44 um rails, which breaks M1.b (0.18 um) and M1.e (0.22 um). Only six tracks are legal (y = 0.84 to 2.94), and gate contacts fit only between y = 1.58 and 1.92 (Cnt.e).
      - medium
@@ -73,7 +73,7 @@ The table below is the project's own record of those findings. Each row names th
      - The platform's make_tracks.tcl places Metal2 on a 0.42 um pitch, so pins and Metal2 drawn at x = 0.48 k miss the router's tracks in six of seven placements.
      - medium
      - The block has its own track script (Metal2 at x = 0.48 k, Metal1 at y = 0.42 k). Cells hold no Metal2, and each pin has a Via1 landing on two Metal2 tracks.
-     - Block routing with zero violations in the ``signoff`` routed check. Not built yet; on signoff/pending.
+     - tests/test_generator.py (every pin bar holds two Via1 landings on Metal2 tracks). Block routing with zero violations in the ``signoff`` routed check is not built yet; on signoff/pending.
    * - 13
      - ngspice exits 0 when a measure fails. Three of four measures failed at the largest slew and load of sg13g2_mux2_1 in a 5 ns window.
      - medium
@@ -83,19 +83,80 @@ The table below is the project's own record of those findings. Each row names th
 Cases from a second review
 --------------------------
 
+A second review read the plan and the specification and simulated nothing. Both
+cases hold for the plan. Neither part is built yet, so each rule is recorded
+where the part will be built and the case stands on signoff/pending.
+
 .. list-table:: Cases from a second review
    :header-rows: 1
-   :widths: 4 36 40 20
+   :widths: 4 32 32 32
 
    * - #
      - Failing case
      - Proposed fix
      - Result
    * - 1
-     - Leakage supplied through input pins is missing from the leakage ratio. A pass-gate core leaks from an input pin through the pass gates into VSS, and no supply current shows it.
+     - Leakage supplied through input pins is missing from the leakage ratio. A pass-gate core (the planned lm_xor2_1) leaks from an input pin through the pass gates into VSS, and no supply current shows it.
      - Standby leakage is defined as the total static power of all sources (supplies, inputs and held outputs) divided by VDD.
-     - see below
+     - Not built yet. The definition is in the document "Standby leakage", which the leakage bench follows, and signoff/pending holds the row library:leakage:input_pins. In a throwaway ngspice run on the extracted netlists (not kept in the repository), the worst state of lm_mux2_1 at tt drew 118.8 pA from the supplies and 123.4 pA as total power over VDD, because its inputs reach only gates. The pass-gate cell that the case is about is not built.
    * - 2
      - No block check covers the out_n data, strong = 1, or modes 1 and 3. The planned block checks could pass with the X2 driver of out_n fed inverted data.
      - Icarus runs all four modes with strong at 0 and at 1, compares out_p and out_n with the model, and checks the enable pin of all four drivers. The level of mode 3 is stated.
-     - see below
+     - Not built yet. The rule is written into the block function row library:check:block_function of signoff/pending, which the block test must meet.
+
+Review of the generator as built
+--------------------------------
+
+After the first two cells passed ``signoff``, an engineer who had no part in the
+generator reviewed it against the plan and worked concrete cases. Each finding
+below came with its failing case.
+
+.. list-table:: Findings on the generator
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Compaction let a diffusion slot with nothing to space fall left of the slot before it, and a wider device's diffusion was drawn from there, under its neighbours' gates. lm_mux2_1 with MN4 at 0.80 um built without error and failed LVS (MN0 and MN3 wider than drawn), Gat.c and Gat.f.
+     - high
+     - Slots keep their order in compaction, and each device's diffusion stops at its neighbours' gates.
+     - tests/test_generator.py (tests/cases/generator/lm_widestep_1.cdl: every gate sits on exactly its own width; slot order).
+   * - 2
+     - A stick diagram may rewire a cell: its gate and diffusion nets replace the schematic's without a check, and only LVS sees it.
+     - medium
+     - None. The sticks are the layout's own source and the schematic is written apart from it, so that LVS compares two independent descriptions; the generator checks only that every device is placed once.
+     - ``signoff`` lvs, and the fault mux2_select_swap, which LVS must catch.
+   * - 3
+     - A device width off the 5 nm grid (w = 0.7425 um) gave off-grid Activ, which DRC refused.
+     - medium
+     - Sizes off the grid are refused with the device named.
+     - tests/test_generator.py (test_width_off_the_grid_is_refused).
+   * - 4
+     - A schematic without a ``*.PININFO`` line made its output an INPUT in the LEF.
+     - medium
+     - Every signal port must have a direction in ``*.PININFO``.
+     - tests/test_generator.py (test_port_without_direction_is_refused).
+   * - 5
+     - Sizes written in metres (w = 4e-7) were read as micrometres and refused with a misleading message.
+     - low
+     - A size without a unit is read in metres, as SPICE reads it.
+     - tests/test_generator.py (test_sizes_in_metres_read_as_um).
+   * - 6
+     - The LEF held rectangles with x0 greater than x1, a side effect of finding 1.
+     - low
+     - The LEF writer orders every rectangle's corners.
+     - tests/test_generator.py (test_lef_rectangles_are_ordered).
+   * - 7
+     - Placing the pin bars opened the slots after a pin, which moved the output contact of lm_mux2_1 and doubled the output drain area (output PMOS drain area 0.80 um2 against 0.38 um2 in sg13g2_inv_1, in the netlist from signoff extract).
+     - low
+     - Not fixed yet. It costs intrinsic delay and energy, not drive; the row library:generator:pin_room of signoff/pending holds it.
+     - Not covered yet.
+   * - 8
+     - The built generator departs from the plan: it widens by slot pairs (the width is then rounded to sites), has no fingers option, routes over the rows, and the ``signoff`` pex check extracts no wire resistance, so the one-contact terminals are never measured for resistance.
+     - low
+     - The departures are written in the document "Layout generator".
+     - Not covered by a measurement yet.

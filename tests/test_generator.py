@@ -137,3 +137,22 @@ def test_area_within_kit_neighbour(cell, kit):
     area = lef_size((ROOT / "lef" / f"{cell}.lef").read_text(), cell)
     print(f"{cell}: {area:.4f} um2, {kit}: {kit_area:.4f} um2")
     assert area <= kit_area + 1e-6
+
+
+@pytest.mark.parametrize("cell", ["lm_mux2_1", "lm_einvn_1"])
+def test_every_pin_holds_two_via1_landings(rules, cell):
+    layout = cli.layout_of(cell, rules)
+    half_x = rules.V1.a / 2 + rules.V1.c1
+    half_y = rules.V1.a / 2 + rules.V1.c
+    pitch = rules.template["m2_pitch"]
+    geo = draw.geometry(rules)
+    netlist = read_cdl(ROOT / "cells" / f"{cell}.cdl", cell)
+    assert sorted(layout.pins) == sorted(netlist.signal_ports)
+    for net, bar in layout.pins.items():
+        y = (bar.y0 + bar.y1) / 2
+        assert any(abs(y - track) < 1e-6 for track in geo["tracks"]), f"{net} bar off the legal tracks"
+        assert bar.y1 - bar.y0 >= 2 * half_y - 1e-9
+        landings = [k * pitch for k in range(1, int(layout.width / pitch))
+                    if bar.x0 - 1e-9 <= k * pitch - half_x and k * pitch + half_x <= bar.x1 + 1e-9]
+        print(f"{cell} {net}: bar {bar.x0:.3f} to {bar.x1:.3f} at y = {y:.2f}, landings {landings}")
+        assert len(landings) >= 2

@@ -25,18 +25,24 @@ make test
 
 `make test` builds the library, runs pytest, runs the whole `signoff run signoff/leakmux.toml`, and then prints signoff/pending. It fails if pytest or `signoff` fails. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is a signed-off result. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
 
-`make extract` writes the extracted netlists with `signoff extract`, and `make clean` removes build/. CI runs `.ci/run`, which checks the tools and the kit, then runs the same make targets and prints the time of each stage.
+`make extract` writes the extracted netlists with `signoff extract`, and `make clean` removes build/. `leakmux build` writes LEF to build/lef; after a layout change, run `make views` to copy it over the committed lef/, which the sign-off's rebuilt check compares with each new build. CI runs `.ci/run`, which checks the tools and the kit, then runs the same make targets and prints the time of each stage.
 
 ## Cells
 
 The supply pins are VDD and VSS on every cell.
 
-| cell | function | pins | kit neighbour |
-|---|---|---|---|
-| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 |
-| lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 |
+| cell | function | pins | kit neighbour | width (um) | kit width (um) |
+|---|---|---|---|---|---|
+| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 | 5.28 | 4.80 |
+| lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 | 4.32 | 4.32 |
 
-signoff/pending lists the cells that are not built yet and the requirements that are not met yet.
+The widths are those that `leakmux build` prints and writes into the LEF SIZE; every cell is 3.78 um high. signoff/pending lists the cells that are not built yet and the requirements that are not met yet.
+
+## Documents
+
+- doc/generator.rst: how the generator places, routes and compacts a cell, and its limits.
+- doc/leakage.rst: how standby leakage is defined and compared with the kit.
+- doc/design_review.rst: the findings of the design reviews and the test or run that covers each.
 
 ## Source tree
 
