@@ -1,6 +1,6 @@
 # leakmux
 
-leakmux is a library of low-leakage standard cells for the IHP SG13G2 process. Every cell is drawn on the sg13g2_stdcell template, so it abuts the kit's own cells and routes beside them in the same rows. The layout is drawn by a Python generator from the kit's rule values, and nothing in it is drawn by hand. Each cell is designed to leak less in standby than its kit neighbour at equal drive.
+leakmux is a library of low-leakage standard cells for the IHP SG13G2 process. Every cell is drawn on the sg13g2_stdcell template, so it abuts the kit's own cells and routes beside them in the same rows. A Python generator draws every shape of the layout from the kit's rule values. Each cell is designed to leak less in standby than its kit neighbour at equal drive.
 
 ## What you need
 
