@@ -18,7 +18,7 @@ The table below is the project's own record of those findings. Each row names th
      - The router cannot complete lm_mux2_1. Only one channel track (y = 1.68) lies between the rows at kit widths, S and S_B form a cycle in the vertical constraint graph, and Metal1 branches that cross Metal1 trunks are shorts that a two-layer model misses.
      - high
      - As built (see the document "Layout generator"): the router works on all six legal tracks, with diffusion contacts on the outer two, and GatPoly straps at the gate-contact track are the crossing layer. Nets are ordered by a topological sort of the constraint graph and routed by negotiated congestion, so a net never shares a node. The placement may widen by slot pairs a bounded number of times, and cells hold no Metal2.
-     - tests/test_route.py (the mux2 select crossing, a cross-coupled pair, an overfull channel that must fail). ``signoff`` drc and lvs on lm_mux2_1 and lm_einvn_1 in CI. A cross-coupled pair with reversed outputs does not route and is a listed miss. The router case on the real mux4_1 net list, and drc and lvs of the other cells, are not built yet; on signoff/pending.
+     - tests/test_route.py (the mux2 select crossing, a cross-coupled pair, an overfull channel that must fail). ``signoff`` drc and lvs on lm_mux2_1 and lm_einvn_1 in CI. The router case on the real mux4_1 net list, and drc and lvs of the other cells, are not built yet; on signoff/pending.
    * - 2
      - The tracks at y = 0.42 and 3.36 are 0.12 um from the 0.44 um rails, which breaks M1.b (0.18 um) and M1.e (0.22 um). Only six tracks are legal (y = 0.84 to 2.94), and gate contacts fit only between y = 1.58 and 1.92 (Cnt.e).
      - medium

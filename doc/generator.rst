@@ -64,8 +64,10 @@ Nets are ordered by a topological sort of the vertical constraint graph and
 routed by negotiated congestion: a net may take a node that another net holds
 at a price that grows each round, until no node is shared. A node that another
 net will need (its gate contact or its diffusion contact) costs more from the
-start. If no round resolves the sharing, the router tries other net orders, up
-to a fixed count, and then fails with the cell name and the nets left. The
+start. If no round resolves the sharing, the router tries other net orders and
+then lower prices on those nodes, up to a fixed count, and then fails with the
+cell name and the nets left. The lower prices matter where one net must cross
+another's gate column in Metal1 while that net runs under it in GatPoly. The
 generator may then widen the placement by a slot pair at a time, a bounded
 number of times. No Metal2 is drawn in a cell.
 

@@ -311,7 +311,6 @@ def latch_with_reversed_outputs(rules, geo):
     return grid, terminals, rails
 
 
-@pytest.mark.miss("the router keeps q's contact on the only slot where qb can cross the band track")
 def test_cross_coupled_pair_with_reversed_outputs_has_a_poly_crossing(rules, geo):
     grid, terminals, rails = latch_with_reversed_outputs(rules, geo)
 

@@ -128,9 +128,10 @@ def net_order(terminals, grid):
 
 
 class Router:
-    def __init__(self, cell_name, grid, terminals, pins, rails, pin_length=2):
+    def __init__(self, cell_name, grid, terminals, pins, rails, pin_length=2, weights=(8.0, 2.0)):
         self.cell = cell_name
         self.pin_length = pin_length
+        self.claim_cost, self.band_cost = weights
         self.grid = grid
         self.terminals = {}
         for terminal in terminals:
@@ -155,9 +156,9 @@ class Router:
     def penalty(self, node, net):
         """Keep off what other nets need, and off the band track, whose pads are wide"""
         others = self.claims.get(node, set()) - {net}
-        cost = 8.0 if others else 0.0
+        cost = self.claim_cost if others else 0.0
         if node[1] == self.grid.band and node not in self.claims:
-            cost += 2.0
+            cost += self.band_cost
         return cost
 
     def owners(self):
@@ -313,29 +314,38 @@ class Router:
         return True
 
 
+# Node prices tried in turn: the first keeps nets off each other's contacts and off the band
+# track; the later ones let a net cross another's gate column in Metal1 while that net runs
+# under it in GatPoly, which the first price can make too dear to find.
+WEIGHTS = ((8.0, 2.0), (1.0, 1.0), (0.0, 0.0))
+
+
 def route(cell_name, grid, terminals, pins, rails, order=None, attempts=24, pin_length=2):
-    """Route every net; on a failure try other net orders, up to a count"""
-    router = Router(cell_name, grid, terminals, pins, rails, pin_length)
-    first = list(order) if order else net_order(terminals, grid)
-    if order and sorted(order) != sorted(net_order(terminals, grid)):
-        raise RouteError(cell_name, set(order) ^ set(net_order(terminals, grid)), "the given net order names other nets")
-    tried = set()
-    queue = [first]
+    """Route every net; on a failure try other net orders and node prices, up to a count"""
+    topological = net_order(terminals, grid)
+    if order and sorted(order) != sorted(topological):
+        raise RouteError(cell_name, set(order) ^ set(topological), "the given net order names other nets")
+    first = list(order) if order else topological
     if order:
         # a stated order is tried alone, so that a call that no longer routes fails fast
         attempts = 1
-    queue.extend(list(p) for p in itertools.permutations(first))
     failures = {}
-    for candidate in queue:
-        if len(tried) >= attempts:
-            break
-        key = tuple(candidate)
-        if key in tried:
-            continue
-        tried.add(key)
-        routes, failed = router.run(candidate)
-        if failed is None:
-            return Routing(grid, routes, dict(rails))
-        failures[failed] = failures.get(failed, 0) + 1
+    tried = 0
+    for weights in WEIGHTS:
+        router = Router(cell_name, grid, terminals, pins, rails, pin_length, weights)
+        queue = itertools.chain([first], (list(p) for p in itertools.permutations(first)))
+        seen = set()
+        for candidate in queue:
+            if len(seen) >= attempts:
+                break
+            key = tuple(candidate)
+            if key in seen:
+                continue
+            seen.add(key)
+            tried += 1
+            routes, failed = router.run(candidate)
+            if failed is None:
+                return Routing(grid, routes, dict(rails))
+            failures[failed] = failures.get(failed, 0) + 1
     left = sorted(failures, key=lambda n: -failures[n])
-    raise RouteError(cell_name, left, f"no free path in {len(tried)} net orders")
+    raise RouteError(cell_name, left, f"no free path in {tried} tries of net order and node price")
