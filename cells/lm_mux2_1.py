@@ -4,7 +4,7 @@ CALL = {
         "N": "sb MN0:S VSS MN3:A1 n1 MN4:S mid MN2:sb n0 MN1:A0 VSS MN5:mid X",
         "P": "sb MP0:S VDD MP3:A1 p1 MP4:sb mid MP2:S p0 MP1:A0 VDD MP5:mid X",
     },
-    "nets": ["S", "mid", "sb", "A0", "A1", "X"],
-    "pin_lengths": [2],
+    "nets": ["S", "mid", "A1", "sb", "X", "A0"],
+    "pin_lengths": [3],
     "widen": 0,
 }

@@ -107,6 +107,7 @@ def slot_shapes(rules, cell, placement, routing, geo):
     tracks = geo["tracks"]
     band_y = tracks[geo["band"]]
     strap = rules.Gat.a / 2
+    pad = rules.Cnt.a / 2 + rules.Cnt.d
     m1 = rules.M1.a / 2
     rail_y = {"VSS": rules.template["vss_y"], "VDD": rules.template["vdd_y"]}
     shapes = {slot: [] for slot in range(placement.slots)}
@@ -128,13 +129,16 @@ def slot_shapes(rules, cell, placement, routing, geo):
             if level == route.POLY:
                 if slot in r.contacts:
                     continue
-                shapes[slot].append(prim.box("GatPoly", 0, band_y, strap, strap, net, "strap"))
+                half = pad if padded_strap(r, slot) else strap
+                shapes[slot].append(prim.box("GatPoly", 0, band_y, strap, half, net, "strap"))
             else:
                 shapes[slot].append(prim.box("Metal1", 0, tracks[level], m1, m1, net, f"node{level}"))
         for slot in sorted(r.contacts):
-            shapes[slot].extend(prim.poly_contact(rules, 0, band_y, net))
+            vertical = riser_at(r, (slot, geo["band"]))
+            shapes[slot].extend(prim.poly_contact(rules, 0, band_y, net, vertical))
         for slot, level in sorted(r.diffusion):
-            shapes[slot].extend(prim.diffusion_contact(rules, 0, tracks[level], net))
+            vertical = riser_at(r, (slot, level))
+            shapes[slot].extend(prim.diffusion_contact(rules, 0, tracks[level], net, vertical))
         for edge in r.edges:
             a, b = sorted(edge, key=route.node_key)
             if a[0] == b[0] and route.POLY not in (a[1], b[1]):
@@ -144,7 +148,7 @@ def slot_shapes(rules, cell, placement, routing, geo):
     # rail contacts and their straps
     for (row, slot), net in sorted(routing.rails.items()):
         y = tracks[routing.grid.n_track if row == "N" else routing.grid.p_track]
-        shapes[slot].extend(prim.diffusion_contact(rules, 0, y, net))
+        shapes[slot].extend(prim.diffusion_contact(rules, 0, y, net, vertical=True))
         shapes[slot].append(Shape("Metal1", -m1, min(y, rail_y[net]), m1, max(y, rail_y[net]), net, "strap"))
 
     # wider diffusion must pass its gate by Act.c before it steps down
@@ -170,6 +174,25 @@ def slot_shapes(rules, cell, placement, routing, geo):
             shapes[first].append(Shape("Activ", -enclosure, y0, 0, y1, tag, "end"))
             shapes[last].append(Shape("Activ", 0, y0, enclosure, y1, tag, "end"))
     return shapes
+
+
+def padded_strap(net_route, slot):
+    """A GatPoly node joined by a strap to a neighbouring contact is drawn at the pad's height"""
+    for other in (slot - 1, slot + 1):
+        if other in net_route.contacts and frozenset(((slot, route.POLY), (other, route.POLY))) in net_route.edges:
+            return True
+    return False
+
+
+def riser_at(net_route, node):
+    """A contact whose Metal1 leaves vertically takes its endcaps along y"""
+    slot, level = node
+    for edge in net_route.edges:
+        if node in edge:
+            other = next(iter(edge - {node}))
+            if other[0] == slot and other[1] != route.POLY:
+                return True
+    return False
 
 
 def row_band(geo, row, narrow, wide):
@@ -246,7 +269,11 @@ def pair_distance(rules, a, b, i, j, routing, geo):
     if a.layer == "Activ" and b.layer == "Activ" and a.net == b.net:
         return None
     gap = max(0.0, max(a.y0, b.y0) - min(a.y1, b.y1))
-    if a.layer == b.layer and a.net and a.net == b.net and a.layer in ("Metal1", "GatPoly"):
+    same = a.layer == b.layer and a.net and a.net == b.net and a.layer in ("Metal1", "GatPoly")
+    if same and a.layer == "GatPoly" and "strap" not in (a.tag, b.tag):
+        # gate lines and pads reach past the strap that joins them, so they keep Gat.b apart
+        same = False
+    if same:
         low, high = max(a.y0, b.y0), min(a.y1, b.y1)
         if high >= low and joined(routing, a.net, a.layer, i, j, low, high, geo):
             return None
@@ -406,7 +433,7 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
     band_y = tracks[geo["band"]]
     m1 = rules.M1.a / 2
     strap = rules.Gat.a / 2
-    pin_half = rules.V1.a / 2 + rules.V1.c
+    pad = rules.Cnt.a / 2 + rules.Cnt.d
     out = []
     for slot, items in shapes.items():
         for shape in items:
@@ -425,7 +452,10 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
             if a[0] == b[0]:
                 continue
             if a[1] == route.POLY:
-                out.append(Shape("GatPoly", x[a[0]] - strap, band_y - strap, x[b[0]] + strap, band_y + strap, net, "strap"))
+                # a strap that meets a contact keeps the pad's height, so that no notch opens beside it
+                half = pad if (a[0] in r.contacts or b[0] in r.contacts or padded_strap(r, a[0])
+                               or padded_strap(r, b[0])) else strap
+                out.append(Shape("GatPoly", x[a[0]] - strap, band_y - half, x[b[0]] + strap, band_y + half, net, "strap"))
             else:
                 half = m1
                 out.append(Shape("Metal1", x[a[0]] - m1, tracks[a[1]] - half, x[b[0]] + m1, tracks[a[1]] + half, net, "wire"))

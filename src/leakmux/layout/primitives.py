@@ -25,19 +25,26 @@ def box(layer, cx, cy, half_x, half_y, net=None, tag=None):
     return Shape(layer, cx - half_x, cy - half_y, cx + half_x, cy + half_y, net, tag)
 
 
-def diffusion_contact(rules, x, y, net):
-    """Cont on Activ with its Metal1 pad, endcaps along x"""
+def metal_pad(rules, x, y, net, vertical=False):
+    """Metal1 over a contact with M1.c1 endcaps along the wire, M1.c at the sides"""
     half = rules.Cnt.a / 2
-    return [box("Cont", x, y, half, half, net, "diffusion"),
-            box("Metal1", x, y, half + rules.M1.c1, half + rules.M1.c, net, "pad")]
+    if vertical:
+        return box("Metal1", x, y, half + rules.M1.c, half + rules.M1.c1, net, "pad")
+    return box("Metal1", x, y, half + rules.M1.c1, half + rules.M1.c, net, "pad")
 
 
-def poly_contact(rules, x, y, net):
+def diffusion_contact(rules, x, y, net, vertical=False):
+    """Cont on Activ with its Metal1 pad"""
+    half = rules.Cnt.a / 2
+    return [box("Cont", x, y, half, half, net, "diffusion"), metal_pad(rules, x, y, net, vertical)]
+
+
+def poly_contact(rules, x, y, net, vertical=False):
     """Cont on a GatPoly pad with its Metal1 pad"""
     half = rules.Cnt.a / 2
     return [box("Cont", x, y, half, half, net, "poly"),
             box("GatPoly", x, y, half + rules.Cnt.d, half + rules.Cnt.d, net, "pad"),
-            box("Metal1", x, y, half + rules.M1.c1, half + rules.M1.c, net, "pad")]
+            metal_pad(rules, x, y, net, vertical)]
 
 
 def gate_line(rules, x, length, y0, y1, net):
