@@ -4,7 +4,6 @@ import importlib.util
 import json
 import os
 import re
-import runpy
 import tomllib
 from pathlib import Path
 
@@ -15,7 +14,6 @@ from leakmux import cli
 from leakmux import ROOT
 from leakmux import rules as rule_table
 from leakmux.layout import draw, lef
-from leakmux.netlist import read_cdl
 
 TABLE = ROOT / "tech" / "sg13g2_rules.toml"
 CASES = ROOT / "tests" / "cases" / "rules"

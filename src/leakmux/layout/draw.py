@@ -294,20 +294,6 @@ def check_same_slot(rules, cell, shapes, routing, geo):
                     raise LayoutError(f"{cell.name}: {a.net} and {b.net} meet on {a.layer} in slot {slot}")
 
 
-def landing_points(rules, width, x0, x1):
-    """Metal2 track positions where a Via1 landing fits inside x0..x1"""
-    half = rules.V1.a / 2 + rules.V1.c1
-    pitch = rules.template["m2_pitch"]
-    first = math.ceil((x0 + half) / pitch - 1e-9)
-    points = []
-    k = first
-    while k * pitch + half <= x1 + 1e-9:
-        if 0 < k * pitch < width - 1e-9:
-            points.append(round(k * pitch, 4))
-        k += 1
-    return points
-
-
 def assemble(rules, cell, placement, routing, geo):
     shapes = slot_shapes(rules, cell, placement, routing, geo)
     check_same_slot(rules, cell, shapes, routing, geo)
@@ -441,12 +427,9 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
                 continue
             out.append(shape.moved(x[slot]))
 
-    # wires between slots
-    pins = {}
+    # wires between slots; pin bars come later, once the width is known
+    pins = {net: None for net, r in routing.nets.items() if r.pin}
     for net, r in sorted(routing.nets.items()):
-        pin_edges = set()
-        if r.pin:
-            pins[net] = None
         for edge in sorted(r.edges, key=lambda e: sorted(map(route.node_key, e))):
             a, b = sorted(edge, key=route.node_key)
             if a[0] == b[0]:
@@ -457,8 +440,7 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
                                or padded_strap(r, b[0])) else strap
                 out.append(Shape("GatPoly", x[a[0]] - strap, band_y - half, x[b[0]] + strap, band_y + half, net, "strap"))
             else:
-                half = m1
-                out.append(Shape("Metal1", x[a[0]] - m1, tracks[a[1]] - half, x[b[0]] + m1, tracks[a[1]] + half, net, "wire"))
+                out.append(Shape("Metal1", x[a[0]] - m1, tracks[a[1]] - m1, x[b[0]] + m1, tracks[a[1]] + m1, net, "wire"))
 
     # diffusion
     for row in ROWS:

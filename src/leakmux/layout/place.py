@@ -188,7 +188,6 @@ def build(cell, n_islands, p_islands, devices=None):
         touches.setdefault(device.gate, []).append(device.name + ":g")
 
     for row in ROWS:
-        flat = lists[row]
         position = 0
         placement.islands[row] = []
         placement.order[row] = []

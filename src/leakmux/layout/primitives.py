@@ -51,10 +51,6 @@ def gate_line(rules, x, length, y0, y1, net):
     return Shape("GatPoly", x - length / 2, y0, x + length / 2, y1, net, "gate")
 
 
-def wire(rules, x0, y0, x1, y1, net, layer="Metal1", tag="wire"):
-    return Shape(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net, tag)
-
-
 def tap_strip(rules, width, rail):
     """Activ under a rail with contacts on the site pitch; VSS gets pSD"""
     t = rules.template

@@ -6,8 +6,6 @@ from dataclasses import dataclass, field
 
 import networkx as nx
 
-from leakmux.netlist import SUPPLIES
-
 POLY = "b"
 
 
@@ -41,12 +39,6 @@ class Grid:
                                      + ", ".join(f"{t:g}" for t in self.legal))
         if self.p_track < 0:
             self.p_track = len(self.tracks) - 1
-
-    def nodes(self):
-        for slot in range(self.slots):
-            for track in range(len(self.tracks)):
-                yield (slot, track)
-            yield (slot, POLY)
 
     def neighbours(self, node):
         slot, level = node
