@@ -154,7 +154,7 @@ built to break the generator. Each finding below came with its failing case.
      - The LEF writer orders every rectangle's corners.
      - tests/test_generator.py (test_lef_rectangles_are_ordered).
    * - 7
-     - Placing the pin bars opened the slots after a pin, which moved the output contact of lm_mux2_1 and doubled the output drain area (output PMOS drain area 0.80 um2 against 0.38 um2 in sg13g2_inv_1, in the netlist from signoff extract).
+     - Placing the pin bars opened the slots after a pin, which moved the output contact of lm_mux2_1 and about doubled the output drain area (output PMOS drain area 0.80 um2 against 0.38 um2 in sg13g2_inv_1 in the netlist from signoff extract at the time of the review, 0.74 um2 in the current build).
      - low
      - Not fixed yet. It costs intrinsic delay and energy, not drive; the row library:generator:pin_room of signoff/pending holds it.
      - Not covered yet.
