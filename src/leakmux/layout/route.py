@@ -96,9 +96,10 @@ def vertical_constraints(terminals, grid):
             height = len(grid.tracks) if level == POLY else level
             by_slot.setdefault(slot, []).append((height, terminal.net))
     for items in by_slot.values():
+        # sorted by height, so b sits above a wherever the heights differ
         for (h1, a), (h2, b) in itertools.combinations(sorted(items), 2):
             if a != b and h1 != h2:
-                graph.add_edge(b, a) if h2 > h1 else graph.add_edge(a, b)
+                graph.add_edge(b, a)
     return graph
 
 
