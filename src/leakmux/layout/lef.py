@@ -4,6 +4,7 @@ import datetime
 
 import gdstk
 
+from leakmux.layout.draw import LayoutError
 from leakmux.netlist import SUPPLIES
 
 TIMESTAMP = datetime.datetime(2000, 1, 1)
@@ -60,11 +61,11 @@ def write_lef(rules, layout, path):
     ]
     for net in layout.ports:
         if net not in metal:
-            raise ValueError(f"{layout.name}: port {net} has no Metal1")
+            raise LayoutError(f"{layout.name}: port {net} has no Metal1")
         if net in SUPPLIES:
             direction, use = "INOUT", "POWER" if net == "VDD" else "GROUND"
         else:
-            direction = DIRECTIONS.get(layout.directions.get(net, "I"), "INPUT")
+            direction = DIRECTIONS[layout.directions[net]]
             use = "SIGNAL"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if net in SUPPLIES:
