@@ -37,10 +37,6 @@ class Placement:
     islands: dict = field(default_factory=dict)  # row -> [(first D slot, last D slot)]
     order: dict = field(default_factory=dict)    # row -> device names with "|" between islands
 
-    def gate_net(self, slot):
-        nets = {self.gates[(row, slot)].gate for row in ROWS if (row, slot) in self.gates}
-        return nets.pop() if nets else None
-
     def insert(self, at):
         """Widen by one empty G slot and one D slot before slot `at` (a D slot)"""
         shift = lambda s: s + 2 if s >= at else s

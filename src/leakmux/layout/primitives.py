@@ -16,10 +16,6 @@ class Shape:
     def moved(self, dx):
         return Shape(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net, self.tag)
 
-    @property
-    def area(self):
-        return (self.x1 - self.x0) * (self.y1 - self.y0)
-
 
 def box(layer, cx, cy, half_x, half_y, net=None, tag=None):
     return Shape(layer, cx - half_x, cy - half_y, cx + half_x, cy + half_y, net, tag)
