@@ -155,8 +155,8 @@ class Router:
             cost += self.band_cost
         return cost
 
-    def owners(self):
-        """Nodes held before routing: gates at their band node, rail contacts"""
+    def held(self):
+        """Nodes fixed before routing: gate band nodes, rail contacts, diffusion with one place"""
         owner = {}
         for net, items in self.terminals.items():
             for terminal in items:
@@ -164,11 +164,6 @@ class Router:
                     owner[terminal.nodes[0]] = net
         for (row, slot), net in self.rails.items():
             owner[(slot, self.grid.n_track if row == "N" else self.grid.p_track)] = net
-        return owner
-
-    def held(self):
-        """Nodes fixed before routing: gate band nodes, rail contacts, diffusion with one place"""
-        owner = self.owners()
         for net, items in self.terminals.items():
             for terminal in items:
                 if terminal.kind == "diff" and len(terminal.nodes) == 1:
