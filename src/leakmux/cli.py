@@ -1,10 +1,14 @@
 """leakmux command line"""
 
 import argparse
+import multiprocessing
+import os
+import resource
 import runpy
 import sys
 import time
 import tomllib
+import traceback
 from pathlib import Path
 
 from leakmux import ROOT, rules as rule_table
@@ -24,23 +28,29 @@ def listed_cells():
     return cells
 
 
-def generator_call(cell):
-    path = ROOT / "cells" / f"{cell}.py"
+def generator_call(cell, folder=None):
+    """The CALL dictionary of cells/<cell>.py; a cell without one takes the defaults"""
+    path = (Path(folder) if folder else ROOT / "cells") / f"{cell}.py"
     if not path.is_file():
-        raise NetlistError(f"generator call {path} not found")
+        return {}
     call = runpy.run_path(str(path)).get("CALL")
     if not isinstance(call, dict):
         raise NetlistError(f"{path} defines no CALL dictionary")
+    unknown = sorted(set(call) - CALL_KEYS)
+    if unknown:
+        raise NetlistError(f"{path}: unknown key {', '.join(unknown)} in CALL")
     return call
 
 
-def layout_of(cell, rules):
+CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "widen", "rounds", "split"}
+
+
+def layout_of(cell, rules, folder=None):
     """Generate one cell from its schematic and generator call"""
-    call = generator_call(cell)
-    netlist = read_cdl(ROOT / "cells" / f"{cell}.cdl", cell)
-    return draw.generate(rules, netlist, order=call.get("order"), nets=call.get("nets"),
-                         widen=call.get("widen", 4), placements=call.get("placements", 8),
-                         pin_lengths=tuple(call.get("pin_lengths", (0, 1, 2, 3))))
+    folder = Path(folder) if folder else ROOT / "cells"
+    call = generator_call(cell, folder)
+    netlist = read_cdl(folder / f"{cell}.cdl", cell)
+    return draw.generate(rules, netlist, **call)
 
 
 def build(cell, rules, gds_dir, lef_dir):
@@ -57,6 +67,24 @@ def build(cell, rules, gds_dir, lef_dir):
     return layout
 
 
+def build_one(job):
+    """Build one cell in a process of its own, and measure its CPU time and peak memory"""
+    cell, rules_path, gds_dir, lef_dir = job
+    start = time.process_time()
+    try:
+        rules = rule_table.load(rules_path)
+        layout = build(cell, rules, Path(gds_dir), Path(lef_dir))
+        result = (f"{layout.width:.2f} x {rules.height:.2f} um ({layout.width * rules.height:.3f} um2, "
+                  f"{round(layout.width / rules.site)} sites)", None)
+    except (NetlistError, draw.LayoutError, route.RouteError, place.PlacementError,
+            rule_table.RuleError) as error:
+        result = (None, str(error))
+    except Exception as error:
+        result = (None, f"generator crashed: {type(error).__name__}: {error}\n{traceback.format_exc()}")
+    memory = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+    return cell, result, time.process_time() - start, memory
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="leakmux")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,26 +93,34 @@ def main(argv=None):
     builder.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     builder.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     builder.add_argument("--rules", default=None)
+    builder.add_argument("--jobs", type=int, default=min(2, os.cpu_count() or 1),
+                         help="cells built at once (default 2)")
     args = parser.parse_args(argv)
 
     try:
-        rules = rule_table.load(args.rules)
+        rule_table.load(args.rules)
     except rule_table.RuleError as error:
         print(f"leakmux: {error}", file=sys.stderr)
         return 2
     cells = args.cells or listed_cells()
+    jobs = [(cell, args.rules, args.gds, args.lef) for cell in cells]
+    started = time.monotonic()
     status = 0
-    for cell in cells:
-        start = time.process_time()
-        try:
-            layout = build(cell, rules, Path(args.gds), Path(args.lef))
-        except (NetlistError, draw.LayoutError, route.RouteError, place.PlacementError) as error:
-            print(f"leakmux: {cell}: {error}", file=sys.stderr)
-            status = 1
-            continue
-        area = layout.width * rules.height
-        print(f"leakmux: {cell}: {layout.width:.2f} x {rules.height:.2f} um ({area:.3f} um2), "
-              f"{time.process_time() - start:.1f} CPU-s")
+    total = 0.0
+
+    # one process a cell, so that each peak memory is the cell's own
+    context = multiprocessing.get_context("fork")
+    with context.Pool(max(1, args.jobs), maxtasksperchild=1) as pool:
+        for cell, (size, error), cpu, memory in pool.imap(build_one, jobs):
+            total += cpu
+            if error:
+                print(f"leakmux: {cell}: {error}", file=sys.stderr)
+                print(f"leakmux: {cell}: failed after {cpu:.1f} CPU-s, {memory:.0f} MB peak")
+                status = 1
+                continue
+            print(f"leakmux: {cell}: {size}, {cpu:.1f} CPU-s, {memory:.0f} MB peak")
+    print(f"leakmux: {len(cells)} cells in {time.monotonic() - started:.1f} s with {args.jobs} jobs, "
+          f"{total:.1f} CPU-s")
     return status
 
 

@@ -23,8 +23,9 @@ class Device:
     gate: str
     source: str
     bulk: str
-    width: float         # um
+    width: float         # um, all fingers together
     length: float        # um
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -106,14 +107,16 @@ def read_cdl(path, cell=None):
         for key in ("w", "l"):
             if key not in params:
                 raise NetlistError(f"{where}: {label} has no {key}")
-        for key in ("m", "ng"):
-            if params.get(key, "1") not in ("1", "1.0"):
-                raise NetlistError(f"{where}: {label} has {key}={params[key]}; write each finger as a device")
+        if params.get("m", "1") not in ("1", "1.0"):
+            raise NetlistError(f"{where}: {label} has m={params['m']}; write parallel devices as fingers (ng)")
+        fingers = params.get("ng", "1")
+        if not re.fullmatch(r"[1-9][0-9]*", fingers):
+            raise NetlistError(f"{where}: {label} has ng={fingers}, not a whole number of fingers")
         kind = MODELS[model]
         if bulk != ("VSS" if kind == "N" else "VDD"):
             raise NetlistError(f"{where}: {label} bulk must be on its rail, not {bulk}")
         devices.append(Device(label, kind, drain, gate, source, bulk,
-                              _length(params["w"], where), _length(params["l"], where)))
+                              _length(params["w"], where), _length(params["l"], where), int(fingers)))
 
     if name is None:
         raise NetlistError(f"{path}: no .SUBCKT")

@@ -104,6 +104,20 @@ class RuleTable:
                 legal.append(y)
         return tuple(legal)
 
+    def rows(self):
+        """Inner Metal1 rows at the pitch M1.a + M1.b, down from the PMOS diffusion's top edge"""
+        pitch = round(self.M1.a + self.M1.b, 4)
+        bottom, top = self.rail_edges()
+        clearance = self.M1.e if self.template["rail_width"] > self.M1.e_w else self.M1.b
+        half = self.M1.a / 2
+        rows = []
+        y = self.template["pmos_top"]
+        while y - half - bottom >= clearance - 1e-9:
+            if top - (y + half) >= clearance - 1e-9:
+                rows.append(y)
+            y = round(y - pitch, 4)
+        return tuple(reversed(rows))
+
     def nmos_top_limit(self):
         """Highest NMOS diffusion edge: NW.d below the well"""
         return round(self.template["nwell_bottom"] - self.NW.d, 4)

@@ -1,5 +1,7 @@
 """Two-row placement"""
 
+import heapq
+import itertools
 from dataclasses import dataclass, field, replace
 
 import networkx as nx
@@ -53,6 +55,28 @@ class Placement:
         return Placement(self.slots + 2, gates, spans, islands, dict(self.order))
 
 
+def expand(cell, counts=None):
+    """The cell with each device drawn as its fingers, source and drain swapped finger by finger"""
+    counts = counts or {}
+    unknown = sorted(set(counts) - {device.name for device in cell.devices})
+    if unknown:
+        raise PlacementError(f"{cell.name}: the call gives fingers for {', '.join(unknown)}, which the schematic lacks")
+    devices = []
+    for device in cell.devices:
+        count = counts.get(device.name, device.fingers)
+        if not isinstance(count, int) or count < 1:
+            raise PlacementError(f"{cell.name}: {device.name} needs a whole number of fingers, not {count!r}")
+        if count == 1:
+            devices.append(replace(device, fingers=1))
+            continue
+        width = round(device.width / count, 6)
+        for k in range(count):
+            source, drain = (device.source, device.drain) if k % 2 == 0 else (device.drain, device.source)
+            devices.append(replace(device, name=f"{device.name}.{k}", source=source, drain=drain,
+                                   width=width, fingers=1))
+    return replace(cell, devices=tuple(devices))
+
+
 # Euler trails of a row
 def row_graph(devices):
     graph = nx.MultiGraph()
@@ -61,15 +85,15 @@ def row_graph(devices):
     return graph
 
 
-def trail_covers(devices):
-    """Every cover of the row's diffusion graph by maximal trails, as island lists"""
+def trail_covers(devices, limit=TRAIL_LIMIT):
+    """Covers of the row's diffusion graph by maximal trails, as island lists, fewest islands first"""
     graph = row_graph(devices)
     edges = {key: (u, v) for u, v, key in graph.edges(keys=True)}
     results = []
     seen = set()
 
     def extend(used, islands, trail):
-        if len(results) >= TRAIL_LIMIT:
+        if len(results) >= limit:
             return
         node = trail[-1]
         moves = sorted(key for key, (u, v) in edges.items() if key not in used and node in (u, v))
@@ -96,6 +120,7 @@ def trail_covers(devices):
     odd = [n for n in nodes if graph.degree(n) % 2]
     for start in odd or nodes:
         extend(frozenset(), [], [start])
+    results.sort(key=lambda islands: (len(islands), [list(island) for island in islands]))
     return results
 
 
@@ -134,47 +159,40 @@ def align(n_gates, p_gates):
     return pairs
 
 
-def assign_slots(n_gates, p_gates, pairs):
-    """Odd slot for every gate, shared only by aligned pairs"""
+def assign_slots(n_gates, p_gates, pairs, split=True):
+    """Odd slot for every gate; aligned pairs share a column, and with split the others pair up too
+
+    A column with gates of two nets is drawn as two GatPoly lines cut in the channel.
+    """
     slot = {"N": {}, "P": {}}
-    nxt = {"N": 1, "P": 1}
-    sequences = {"N": n_gates, "P": p_gates}
-    index = {"N": 0, "P": 0}
-    pending = list(pairs)
-    free = 1
-
-    def place(rows):
-        nonlocal free
-        s = max([free] + [nxt[row] for row in rows])
-        for row in rows:
-            slot[row][index[row]] = s
-            nxt[row] = s + 2
-            index[row] += 1
-        free = s + 2
-
-    while index["N"] < len(n_gates) or index["P"] < len(p_gates):
-        target = pending[0] if pending else (len(n_gates), len(p_gates))
-        for row, limit in (("N", target[0]), ("P", target[1])):
-            if index[row] < limit:
-                if sequences[row][index[row]] is None:
-                    # an island break needs an empty gate slot in this row
-                    nxt[row] += 2
-                    index[row] += 1
-                else:
-                    place([row])
-                break
+    column = 1
+    start = {"N": 0, "P": 0}
+    for n_end, p_end in list(pairs) + [(len(n_gates), len(p_gates))]:
+        parts = {"N": list(range(start["N"], n_end)), "P": list(range(start["P"], p_end))}
+        if split:
+            for k in range(max(len(parts["N"]), len(parts["P"]))):
+                for row in ROWS:
+                    if k < len(parts[row]):
+                        slot[row][parts[row][k]] = column
+                column += 2
         else:
-            place(["N", "P"])
-            pending.pop(0)
-    return slot, max(free, nxt["N"], nxt["P"]) - 1
+            for row in ROWS:
+                for index in parts[row]:
+                    slot[row][index] = column
+                    column += 2
+        if n_end < len(n_gates):
+            slot["N"][n_end] = slot["P"][p_end] = column
+            column += 2
+        start = {"N": n_end + 1, "P": p_end + 1}
+    return slot, column - 1
 
 
-def build(cell, n_islands, p_islands, devices=None):
+def build(cell, n_islands, p_islands, devices=None, split=True):
     devices = devices or {d.name: d for d in cell.devices}
     islands = {"N": n_islands, "P": p_islands}
     lists = {row: gate_list(islands[row], devices) for row in ROWS}
     pairs = align(lists["N"], lists["P"])
-    slot_of, count = assign_slots(lists["N"], lists["P"], pairs)
+    slot_of, count = assign_slots(lists["N"], lists["P"], pairs, split)
     placement = Placement(slots=count + 1)
 
     touches = {}
@@ -210,36 +228,79 @@ def build(cell, n_islands, p_islands, devices=None):
     return placement
 
 
-def net_spread(cell, placement):
-    """Sum over nets of the slot range that their terminals cover"""
+def net_spans(cell, placement):
+    """Slot range of each net's gates and contacted diffusion"""
     where = {}
     for (row, slot), device in placement.gates.items():
         where.setdefault(device.gate, []).append(slot)
     for span in placement.spans:
         if span.contact and span.net not in SUPPLIES:
-            where.setdefault(span.net, []).append((span.first + span.last) / 2)
-    return sum(max(s) - min(s) for s in where.values())
+            where.setdefault(span.net, []).append((span.first + span.last) // 2)
+    return {net: (min(slots), max(slots)) for net, slots in where.items()}
 
 
-def candidates(cell, order=None, limit=40):
-    """Placements best first: most aligned gates, fewest slots, shortest nets"""
+def density(cell, placement):
+    """Most nets whose spans pass one slot"""
+    spans = net_spans(cell, placement).values()
+    return max((sum(1 for low, high in spans if low <= slot <= high) for slot in range(placement.slots)),
+               default=0)
+
+
+def spread(cell, placement):
+    return sum(high - low for low, high in net_spans(cell, placement).values())
+
+
+def columns(cover):
+    """Gate columns that one row needs: its gates and a break between islands"""
+    return sum((len(island) - 1) // 2 for island in cover) + len(cover) - 1
+
+
+def candidates(cell, order=None, keep=8, builds=400, split=None):
+    """Best placements by channel density, then width, from a bounded search
+
+    Row orders are paired in the order of a lower bound on the columns they need, at most
+    `builds` placements are built, and the `keep` best are returned.
+    """
     if order:
-        return [from_sticks(cell, order)]
+        return [from_sticks(cell, order, split is not False)]
     covers = {row: trail_covers(cell.row(row)) for row in ROWS}
     for row in ROWS:
         if not covers[row]:
             raise PlacementError(f"{cell.name}: no {row} diffusion order found")
-    scored = []
-    for n_cover in covers["N"]:
-        for p_cover in covers["P"]:
-            placement = build(cell, n_cover, p_cover)
-            breaks = len(n_cover) + len(p_cover)
-            scored.append(((placement.slots, breaks, net_spread(cell, placement)), placement))
-    scored.sort(key=lambda item: (item[0], " ".join(item[1].order["N"]), " ".join(item[1].order["P"])))
-    return [placement for _, placement in scored[:limit]]
+    sizes = {row: [columns(cover) for cover in covers[row]] for row in ROWS}
+    heap = [(max(sizes["N"][0], sizes["P"][0]), 0, 0)]
+    seen = {(0, 0)}
+    best = {True: [], False: []}
+    built = 0
+    while heap and built < builds:
+        _, i, j = heapq.heappop(heap)
+        for variant in (True, False):
+            if split is not None and variant != split:
+                continue
+            placement = build(cell, covers["N"][i], covers["P"][j], split=variant)
+            built += 1
+            kept = best[variant]
+            if any(placement.gates == other.gates for _, other in kept):
+                continue
+            key = (density(cell, placement), placement.slots, spread(cell, placement),
+                   " ".join(placement.order["N"]), " ".join(placement.order["P"]))
+            kept.append((key, placement))
+            kept.sort(key=lambda item: item[0])
+            del kept[(keep + 1) // 2:]
+        for a, b in ((i + 1, j), (i, j + 1)):
+            if a < len(covers["N"]) and b < len(covers["P"]) and (a, b) not in seen:
+                seen.add((a, b))
+                heapq.heappush(heap, (max(sizes["N"][a], sizes["P"][b]), a, b))
+    # split columns first, each list in its own order, the two interleaved
+    merged = [item for pair in itertools.zip_longest(best[True], best[False]) for item in pair if item]
+    unique = []
+    for key, placement in merged:
+        if not any(placement.gates == other.gates for other in unique):
+            unique.append(placement)
+    return unique[:keep]
 
 
-def from_sticks(cell, sticks):
+def from_sticks(cell, sticks, split=True):
     """Placement from a stick diagram per row: net DEVICE:GATE net ... with | between islands
 
     The layout follows the sticks; sizes come from the schematic, and LVS compares the two.
@@ -275,4 +336,4 @@ def from_sticks(cell, sticks):
     missing = sorted(set(known) - set(devices))
     if missing:
         raise PlacementError(f"{cell.name}: the order leaves out {', '.join(missing)}")
-    return build(cell, islands["N"], islands["P"], devices)
+    return build(cell, islands["N"], islands["P"], devices, split)

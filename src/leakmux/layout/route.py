@@ -1,17 +1,18 @@
-"""Channel router"""
+"""Cell router"""
 
 import heapq
 import itertools
 from dataclasses import dataclass, field
 
 import networkx as nx
+from ortools.sat.python import cp_model
 
+METAL = "m"
+POLY = "p"
+SUPPLY_RAILS = ("VSS", "VDD")
 
-POLY = "b"
-
-
-def node_key(node):
-    return (node[0], 99 if node[1] == POLY else node[1])
+# integer weights of the objective
+COST = {"metal": 2, "poly": 3, "contact": 4, "diffusion": 1, "rail": 1, "spread": 6}
 
 
 class RouteError(RuntimeError):
@@ -22,93 +23,146 @@ class RouteError(RuntimeError):
         super().__init__(text + (f" ({reason})" if reason else ""))
 
 
-@dataclass
-class Grid:
-    """Slots by Metal1 tracks, plus one GatPoly node per slot at the band track"""
-    slots: int
-    tracks: tuple            # y of each legal track, bottom to top
-    band: int                # index of the track that holds gate contacts
-    n_track: int = 0         # where NMOS diffusion contacts sit
-    p_track: int = -1        # where PMOS diffusion contacts sit
-    legal: tuple = None      # the rule table's legal tracks
-
-    def __post_init__(self):
-        if self.legal is not None:
-            for y in self.tracks:
-                if not any(abs(y - legal) < 1e-6 for legal in self.legal):
-                    raise RouteError("grid", [], f"no trunk at y = {y}: legal Metal1 tracks are "
-                                     + ", ".join(f"{t:g}" for t in self.legal))
-        if self.p_track < 0:
-            self.p_track = len(self.tracks) - 1
-
-    def neighbours(self, node):
-        slot, level = node
-        if level == POLY:
-            if slot > 0:
-                yield (slot - 1, POLY), 1.5, "poly"
-            if slot < self.slots - 1:
-                yield (slot + 1, POLY), 1.5, "poly"
-            yield (slot, self.band), 2.0, "contact"
-            return
-        if slot > 0:
-            yield (slot - 1, level), 1.0, "m1"
-        if slot < self.slots - 1:
-            yield (slot + 1, level), 1.0, "m1"
-        if level > 0:
-            yield (slot, level - 1), 1.0, "m1"
-        if level < len(self.tracks) - 1:
-            yield (slot, level + 1), 1.0, "m1"
-        if level == self.band:
-            yield (slot, POLY), 2.0, "contact"
+@dataclass(frozen=True)
+class Contact:
+    """A place where a diffusion terminal may be contacted"""
+    slot: int
+    row: int
+    y: float             # centre of the Cont, which may sit off its row inside narrow diffusion
+    blocks: tuple = ()   # rows of the same slot that the offset pad comes too close to
 
 
 @dataclass
 class Terminal:
     net: str
-    nodes: tuple             # any one of these will do
-    kind: str                # "gate", "diff"
+    kind: str            # "gate" (a poly node) or "diff" (Contact options)
+    nodes: tuple
+    name: str = ""
+    chain: tuple = ()    # a gate's own line: the poly nodes forced to its net
+
+
+@dataclass
+class Grid:
+    """Metal1 rows by slots, and the GatPoly nodes that the rows and devices leave room for
+
+    Poly levels run from -1 (the strap below the NMOS row) to len(rows) (the strap above the
+    PMOS row). Node keys are (METAL, slot, row) and (POLY, slot, level).
+    """
+    slots: int
+    rows: tuple
+    band: int
+    poly: set                                    # (slot, level) where GatPoly may lie
+    poly_edges: set                              # frozenset pairs of poly (slot, level)
+    contacts: set                                # (slot, row) where a gate contact may sit
+    forced: dict = field(default_factory=dict)   # poly (slot, level) -> net of a gate line
+    forced_edges: dict = field(default_factory=dict)
+    poly_y: dict = field(default_factory=dict)   # poly level -> y
+    close: float = 0.0                           # poly nodes nearer than this must be one net, joined
+    padded_close: float = 0.0                    # the same beside a contact pad
+    fills: set = field(default_factory=set)      # (slot, pad level, level) where a pad may merge with a turn
+    legal: tuple = None                          # the rule table's rows, to refuse any other
+
+    def __post_init__(self):
+        if self.legal is None:
+            return
+        for y in self.rows:
+            if not any(abs(y - row) < 1e-6 for row in self.legal):
+                raise RouteError("grid", [], f"no Metal1 row at y = {y:g}: the rows are "
+                                 + ", ".join(f"{row:g}" for row in self.legal))
+
+    @property
+    def top(self):
+        return len(self.rows) - 1
+
+    def metal_edges(self):
+        for slot in range(self.slots):
+            for row in range(len(self.rows)):
+                if slot + 1 < self.slots:
+                    yield frozenset(((METAL, slot, row), (METAL, slot + 1, row)))
+                if row + 1 < len(self.rows):
+                    yield frozenset(((METAL, slot, row), (METAL, slot, row + 1)))
+
+    def all_poly_edges(self):
+        for pair in self.poly_edges:
+            a, b = sorted(pair)
+            yield frozenset(((POLY,) + a, (POLY,) + b))
+
+    def neighbours(self, node):
+        """Grid neighbours of a node, by wire or contact"""
+        layer, slot, level = node
+        if layer == METAL:
+            for other in ((slot - 1, level), (slot + 1, level), (slot, level - 1), (slot, level + 1)):
+                if 0 <= other[0] < self.slots and 0 <= other[1] < len(self.rows):
+                    yield (METAL,) + other
+            if (slot, level) in self.contacts:
+                yield (POLY, slot, level)
+            return
+        for pair in self.poly_edges:
+            if (slot, level) in pair:
+                other = next(iter(pair - {(slot, level)}))
+                yield (POLY,) + other
+        if (slot, level) in self.contacts:
+            yield (METAL, slot, level)
+
+    def close_pairs(self):
+        """Poly nodes of one slot so near that they must be one net and joined, with the distance"""
+        by_slot = {}
+        for slot, level in self.poly:
+            by_slot.setdefault(slot, []).append(level)
+        for slot, levels in sorted(by_slot.items()):
+            levels.sort()
+            for a, b in zip(levels, levels[1:]):
+                yield slot, a, b, round(self.poly_y[b] - self.poly_y[a], 4)
 
 
 @dataclass
 class NetRoute:
     net: str
-    nodes: set = field(default_factory=set)
-    edges: set = field(default_factory=set)      # frozenset pairs of nodes
-    contacts: set = field(default_factory=set)   # slots with a GatPoly contact
-    diffusion: set = field(default_factory=set)  # (slot, track) where a diffusion contact sits
-    pin: tuple = None                            # (track, first slot, last slot)
+    metal: set = field(default_factory=set)       # (slot, row)
+    poly: set = field(default_factory=set)        # (slot, level)
+    edges: set = field(default_factory=set)       # frozenset node pairs, contacts included
+    contacts: set = field(default_factory=set)    # (slot, row) gate contacts
+    diffusion: set = field(default_factory=set)   # Contact
+    rails: set = field(default_factory=set)       # slots with a strap to the rail
+    pin: tuple = None                             # (row, first slot, last slot)
 
 
 @dataclass
 class Routing:
     grid: Grid
-    nets: dict               # net -> NetRoute
-    rails: dict              # (row, slot) -> rail net
+    nets: dict
+    terminals: list = field(default_factory=list)
+    pins: tuple = ()
+    pin_blocks: dict = field(default_factory=dict)   # net -> metal (slot, row) kept free beside its pin
+    status: str = ""
 
 
+# Net order from the vertical constraint graph
 def vertical_constraints(terminals, grid):
-    """Net a above net b wherever a's terminal is nearer the top at one slot"""
+    """Net a above net b wherever a's terminal sits higher in one slot"""
     graph = nx.DiGraph()
     by_slot = {}
     for terminal in terminals:
         graph.add_node(terminal.net)
-        for slot, level in terminal.nodes:
-            height = len(grid.tracks) if level == POLY else level
+        for node in terminal.nodes:
+            slot, height = (node.slot, node.y) if isinstance(node, Contact) else (node[0], grid.poly_y[node[1]])
             by_slot.setdefault(slot, []).append((height, terminal.net))
     for items in by_slot.values():
-        # sorted by height, so b sits above a wherever the heights differ
         for (h1, a), (h2, b) in itertools.combinations(sorted(items), 2):
-            if a != b and h1 != h2:
+            if a != b and abs(h1 - h2) > 1e-9:
                 graph.add_edge(b, a)
     return graph
 
 
-def net_order(terminals, grid):
-    """Nets by a topological sort of the constraint graph, cycles condensed"""
+def net_order(terminals, grid, pins=()):
+    """Nets by a topological sort of the constraint graph, cycles condensed, widest first in a rank"""
     graph = vertical_constraints(terminals, grid)
+    for net in pins:
+        graph.add_node(net)
     span = {}
     for terminal in terminals:
-        for slot, _ in terminal.nodes:
+        for node in terminal.nodes:
+            slot = node.slot if isinstance(node, Contact) else node[0]
             low, high = span.get(terminal.net, (slot, slot))
             span[terminal.net] = (min(low, slot), max(high, slot))
     condensed = nx.condensation(graph)
@@ -117,224 +171,837 @@ def net_order(terminals, grid):
         for component in generation:
             for net in condensed.nodes[component]["members"]:
                 rank[net] = depth
-    nets = sorted(span, key=lambda n: (rank.get(n, 0), -(span[n][1] - span[n][0]), n))
-    return nets
+    return sorted(graph.nodes, key=lambda n: (rank.get(n, 0), -(span.get(n, (0, 0))[1] - span.get(n, (0, 0))[0]), n))
 
 
-class Router:
-    def __init__(self, cell_name, grid, terminals, pins, rails, pin_length=2, weights=(8.0, 2.0)):
-        self.cell = cell_name
-        self.pin_length = pin_length
-        self.claim_cost, self.band_cost = weights
+# The exact model
+class Model:
+    def __init__(self, cell, grid, terminals, pins, pin_length, order, margin):
+        self.cell = cell
         self.grid = grid
-        self.terminals = {}
-        for terminal in terminals:
-            self.terminals.setdefault(terminal.net, []).append(terminal)
-        self.pins = set(pins)
-        self.rails = rails
-        self.claims = self.claimed()
+        self.terminals = terminals
+        self.pins = tuple(pins)
+        self.pin_length = pin_length
+        self.order = order
+        self.margin = margin
+        self.model = cp_model.CpModel()
+        self.use = {}        # (net, node) -> bool
+        self.edge = {}       # (net, edge) -> bool
+        self.diff = {}       # (net, terminal index, Contact) -> bool
+        self.rail = {}       # (net, slot) -> bool
+        self.run = {}        # (net, row, first) -> bool
+        self.cost = []
 
-    def claimed(self):
-        """Nodes another net will want: band nodes over gates, contact places of diffusion"""
-        claims = {}
-        for net, items in self.terminals.items():
-            for terminal in items:
+    def window(self, net):
+        slots = []
+        for terminal in self.terminals:
+            if terminal.net == net:
+                slots += [node.slot if isinstance(node, Contact) else node[0] for node in terminal.nodes]
+        slots += [slot for (slot, level), owner in self.grid.forced.items() if owner == net]
+        if not slots:
+            return 0, self.grid.slots - 1
+        low = max(0, min(slots) - self.margin)
+        high = min(self.grid.slots - 1, max(slots) + self.margin)
+        if net in self.pins and high - low < self.pin_length:
+            high = min(self.grid.slots - 1, low + self.pin_length)
+            low = max(0, high - self.pin_length)
+        return low, high
+
+    def build(self):
+        grid = self.grid
+        m = self.model
+        self.windows = {net: self.window(net) for net in self.order}
+        for net in self.order:
+            low, high = self.windows[net]
+            inside = lambda slot: low <= slot <= high
+            for slot in range(low, high + 1):
+                for row in range(len(grid.rows)):
+                    self.use[net, (METAL, slot, row)] = m.NewBoolVar("")
+            for slot, level in sorted(grid.poly):
+                owner = grid.forced.get((slot, level))
+                if inside(slot) and owner in (None, net):
+                    self.use[net, (POLY, slot, level)] = m.NewBoolVar("")
+            edges = list(grid.metal_edges()) + list(grid.all_poly_edges())
+            edges += [frozenset(((METAL, s, r), (POLY, s, r))) for s, r in sorted(grid.contacts)]
+            for pair in sorted(edges, key=sorted):
+                a, b = tuple(pair)
+                if (net, a) in self.use and (net, b) in self.use:
+                    var = m.NewBoolVar("")
+                    self.edge[net, pair] = var
+                    m.AddImplication(var, self.use[net, a])
+                    m.AddImplication(var, self.use[net, b])
+
+        # gate lines
+        for node, net in grid.forced.items():
+            key = (net, (POLY,) + node)
+            if key not in self.use:
+                raise RouteError(self.cell, [net], f"gate line at slot {node[0]} outside the net's window")
+            self.model.Add(self.use[key] == 1)
+        for pair, net in grid.forced_edges.items():
+            a, b = sorted(pair)
+            self.model.Add(self.edge[net, frozenset(((POLY,) + a, (POLY,) + b))] == 1)
+
+        # diffusion contacts, rail straps, pin runs
+        for index, terminal in enumerate(self.terminals):
+            if terminal.kind != "diff":
+                continue
+            for option in terminal.nodes:
+                node = (METAL, option.slot, option.row)
+                var = m.NewBoolVar("")
+                self.diff[terminal.net, index, option] = var
+                m.AddImplication(var, self.use[terminal.net, node])
+                self.cost.append(COST["diffusion"] * var)
+        for net in self.order:
+            if net not in SUPPLY_RAILS:
+                continue
+            row = 0 if net == "VSS" else grid.top
+            low, high = self.windows[net]
+            for slot in range(low, high + 1):
+                var = m.NewBoolVar("")
+                self.rail[net, slot] = var
+                m.AddImplication(var, self.use[net, (METAL, slot, row)])
+                self.cost.append(COST["rail"] * var)
+        for net in self.pins:
+            low, high = self.windows[net]
+            runs = []
+            for row in range(len(grid.rows)):
+                for first in range(low, high - self.pin_length + 1):
+                    var = m.NewBoolVar("")
+                    self.run[net, row, first] = var
+                    runs.append(var)
+                    for slot in range(first, first + self.pin_length + 1):
+                        m.AddImplication(var, self.use[net, (METAL, slot, row)])
+                        if slot > first:
+                            pair = frozenset(((METAL, slot - 1, row), (METAL, slot, row)))
+                            m.AddImplication(var, self.edge[net, pair])
+            if not runs:
+                raise RouteError(self.cell, [net], "no room for a pin run")
+            m.AddExactlyOne(runs)
+
+        self.exclusive()
+        self.pads()
+        self.blocks()
+        self.connect()
+        self.objective()
+
+    def users(self, node):
+        return [(net, self.use[net, node]) for net in self.order if (net, node) in self.use]
+
+    def exclusive(self):
+        nodes = {node for _, node in self.use}
+        for node in sorted(nodes):
+            users = [var for _, var in self.users(node)]
+            if len(users) > 1:
+                self.model.AddAtMostOne(users)
+
+    def contact_var(self, net, slot, row):
+        return self.edge.get((net, frozenset(((METAL, slot, row), (POLY, slot, row)))))
+
+    def pads(self):
+        """A contact pad widens its GatPoly, and so does a strap that leaves it"""
+        grid = self.grid
+        m = self.model
+        self.padded = {}
+        for slot, level in sorted(grid.poly):
+            reasons = []
+            for net in self.order:
+                here = self.contact_var(net, slot, level) if 0 <= level < len(grid.rows) else None
+                if here is not None:
+                    reasons.append(here)
+                for other in (slot - 1, slot + 1):
+                    if (other, level) not in grid.contacts:
+                        continue
+                    strap = self.edge.get((net, frozenset(((POLY, slot, level), (POLY, other, level)))))
+                    there = self.contact_var(net, other, level)
+                    if strap is not None and there is not None:
+                        both = m.NewBoolVar("")
+                        m.AddBoolAnd([strap, there]).OnlyEnforceIf(both)
+                        m.AddBoolOr([strap.Not(), there.Not()]).OnlyEnforceIf(both.Not())
+                        reasons.append(both)
+            if reasons:
+                var = m.NewBoolVar("")
+                m.AddMaxEquality(var, reasons)
+                self.padded[slot, level] = var
+
+        # poly nodes too close for Gat.b must be one net and joined
+        for slot, a, b, distance in grid.close_pairs():
+            always = distance < grid.close - 1e-9
+            if not always and distance >= grid.padded_close - 1e-9:
+                continue
+            node_a, node_b = (POLY, slot, a), (POLY, slot, b)
+            pads = [(None, None)] if always else [(self.padded.get((slot, a)), node_b),
+                                                  (self.padded.get((slot, b)), node_a)]
+            if all(pad is None for pad, _ in pads) and not always:
+                continue
+            for net_a, var_a in self.users(node_a):
+                for net_b, var_b in self.users(node_b):
+                    for pad, beside in pads:
+                        if pad is None and not always:
+                            continue
+                        condition = [var_a.Not(), var_b.Not()] + ([pad.Not()] if pad is not None else [])
+                        if net_a != net_b:
+                            m.AddBoolOr(condition)
+                            continue
+                        joined = self.edge.get((net_a, frozenset((node_a, node_b))))
+                        m.AddBoolOr(condition + ([joined] if joined is not None else []))
+                        if beside is None:
+                            continue
+                        # beside a pad the net may not turn the way the pad's own strap leaves,
+                        # or a notch opens between the two straps
+                        pad_node = node_a if beside == node_b else node_b
+                        fill = (slot, pad_node[2], beside[2]) in grid.fills
+                        for side in (-1, 1):
+                            turn = self.edge.get((net_a, frozenset((beside, (POLY, slot + side, beside[2])))))
+                            strap = self.edge.get((net_a, frozenset((pad_node, (POLY, slot + side, pad_node[2])))))
+                            if turn is None:
+                                continue
+                            if not fill:
+                                m.AddBoolOr(condition + [turn.Not()])
+                            elif strap is not None:
+                                m.AddBoolOr(condition + [turn.Not(), strap.Not()])
+
+    def blocks(self):
+        """Rows that an offset diffusion pad or a pin bar comes too close to"""
+        m = self.model
+        for (net, index, option), var in self.diff.items():
+            for row in option.blocks:
+                node = (METAL, option.slot, row)
+                for other, use in self.users(node):
+                    if other != net:
+                        m.AddBoolOr([var.Not(), use.Not()])
+                        continue
+                    riser = self.edge.get((net, frozenset(((METAL, option.slot, option.row), node))))
+                    m.AddBoolOr([var.Not(), use.Not()] + ([riser] if riser is not None else []))
+        self.pin_blocks = {}
+        for (net, row, first), var in self.run.items():
+            last = first + self.pin_length
+            for side in (row - 1, row + 1):
+                if not 0 <= side < len(self.grid.rows):
+                    continue
+                for slot in range(first - 1, last + 2):
+                    node = (METAL, slot, side)
+                    for other, use in self.users(node):
+                        if other != net:
+                            m.AddBoolOr([var.Not(), use.Not()])
+                        elif first <= slot <= last:
+                            riser = self.edge[net, frozenset(((METAL, slot, row), node))]
+                            m.AddBoolOr([var.Not(), use.Not(), riser])
+                        else:
+                            m.AddBoolOr([var.Not(), use.Not()])
+                    if slot + 1 <= last + 1:
+                        along = self.edge.get((net, frozenset((node, (METAL, slot + 1, side)))))
+                        if along is not None:
+                            m.AddBoolOr([var.Not(), along.Not()])
+
+    def connect(self):
+        """Each net a tree: every used node has one parent, at a smaller depth, back to a root"""
+        m = self.model
+        for net in self.order:
+            arcs = []       # (tail, head, bool)
+            for (owner, pair), var in self.edge.items():
+                if owner != net:
+                    continue
+                a, b = sorted(pair)
+                forward, backward = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(forward + backward == var)
+                arcs += [(a, b, forward), (b, a, backward)]
+            hubs = []
+            for index, terminal in enumerate(self.terminals):
+                if terminal.net != net:
+                    continue
                 if terminal.kind == "gate":
-                    slot = terminal.nodes[0][0]
-                    claims.setdefault((slot, self.grid.band), set()).add(net)
-                else:
-                    for node in terminal.nodes:
-                        claims.setdefault(node, set()).add(net)
-        return claims
+                    hubs.append((POLY,) + terminal.nodes[0])
+                    continue
+                hub = ("diff", index)
+                hubs.append(hub)
+                for option in terminal.nodes:
+                    node = (METAL, option.slot, option.row)
+                    towards, away = m.NewBoolVar(""), m.NewBoolVar("")
+                    m.Add(towards + away == self.diff[net, index, option])
+                    arcs += [(node, hub, towards), (hub, node, away)]
+            if net in SUPPLY_RAILS:
+                hub = ("rail", net)
+                row = 0 if net == "VSS" else self.grid.top
+                for (owner, slot), var in self.rail.items():
+                    if owner == net:
+                        arcs.append((hub, (METAL, slot, row), var))
+                hubs.insert(0, hub)
+            if net in self.pins:
+                hub = ("pin", net)
+                hubs.append(hub)
+                for (owner, row, first), var in self.run.items():
+                    if owner == net:
+                        arcs.append(((METAL, first, row), hub, var))
+            if not hubs:
+                raise RouteError(self.cell, [net], "the net has no terminal")
+            root = hubs[0]
+            size = sum(1 for (owner, _) in self.use if owner == net) + len(hubs)
+            depth = {}
+            incoming = {}
+            outgoing = {}
+            for tail, head, var in arcs:
+                incoming.setdefault(head, []).append(var)
+                outgoing.setdefault(tail, []).append(var)
+                for node in (tail, head):
+                    if node not in depth:
+                        depth[node] = m.NewIntVar(0, size, "")
+                m.Add(depth[head] >= depth[tail] + 1).OnlyEnforceIf(var)
+            m.Add(depth[root] == 0) if root in depth else None
+            for (owner, node), var in self.use.items():
+                if owner != net or node == root:
+                    continue
+                parents = incoming.get(node, [])
+                if not parents:
+                    m.Add(var == 0)
+                    continue
+                m.Add(sum(parents) == var)
+            for hub in hubs:
+                if hub == root:
+                    for var in incoming.get(hub, []):
+                        m.Add(var == 0)
+                    continue
+                if hub[0] in ("diff", "pin"):
+                    # a diffusion or a pin is an end of the tree, never a way through
+                    for var in outgoing.get(hub, []):
+                        m.Add(var == 0)
+                parents = incoming.get(hub, [])
+                if not parents:
+                    raise RouteError(self.cell, [net], f"terminal {hub} has no way in")
+                if hub[0] in ("diff", "pin"):
+                    m.Add(sum(parents) == 1)
 
-    def penalty(self, node, net):
-        """Keep off what other nets need, and off the band track, whose pads are wide"""
-        others = self.claims.get(node, set()) - {net}
-        cost = self.claim_cost if others else 0.0
-        if node[1] == self.grid.band and node not in self.claims:
-            cost += self.band_cost
-        return cost
+    def objective(self):
+        grid = self.grid
+        m = self.model
+        for (net, pair), var in self.edge.items():
+            kinds = {node[0] for node in pair}
+            if kinds == {METAL}:
+                self.cost.append(COST["metal"] * var)
+            elif kinds == {POLY}:
+                if pair not in {frozenset(((POLY,) + a, (POLY,) + b)) for a, b in
+                                [sorted(p) for p in grid.forced_edges]}:
+                    self.cost.append(COST["poly"] * var)
+            else:
+                self.cost.append(COST["contact"] * var)
 
-    def held(self):
-        """Nodes fixed before routing: gate band nodes, rail contacts, diffusion with one place"""
-        owner = {}
-        for net, items in self.terminals.items():
-            for terminal in items:
-                if terminal.kind == "gate":
-                    owner[terminal.nodes[0]] = net
-        for (row, slot), net in self.rails.items():
-            owner[(slot, self.grid.n_track if row == "N" else self.grid.p_track)] = net
-        for net, items in self.terminals.items():
-            for terminal in items:
-                if terminal.kind == "diff" and len(terminal.nodes) == 1:
-                    node = terminal.nodes[0]
-                    if owner.get(node, net) != net:
-                        raise RouteError(self.cell, [net, owner[node]], f"both need {node}")
-                    owner[node] = net
-        return owner
+        # Metal1 of two pieces side by side on a row pushes the slots apart
+        for slot in range(grid.slots - 1):
+            spread = m.NewBoolVar("")
+            for row in range(len(grid.rows)):
+                left = [var for _, var in self.users((METAL, slot, row))]
+                right = [var for _, var in self.users((METAL, slot + 1, row))]
+                if not left or not right:
+                    continue
+                pair = frozenset(((METAL, slot, row), (METAL, slot + 1, row)))
+                joined = [var for (net, edge), var in self.edge.items() if edge == pair]
+                m.Add(spread >= sum(left) + sum(right) - 1 - sum(joined))
+            self.cost.append(COST["spread"] * spread)
+        m.Minimize(sum(self.cost))
 
-    def run(self, order, rounds=100):
-        """Negotiated congestion: nets may share nodes at a price that grows until none do"""
-        owner = self.held()
-        history = {}
-        usage = {}
-        routes = {}
-        for number in range(rounds):
-            pressure = 0.5 * (1.1 ** number)
-            for net in order:
-                if net in routes:
-                    for node in routes[net].nodes:
-                        usage[node] -= 1
-                route = self.route_net(net, owner, usage, history, pressure)
-                if route is None:
-                    return routes, net
-                routes[net] = route
-                for node in route.nodes:
-                    usage[node] = usage.get(node, 0) + 1
-            shared = [node for node, count in usage.items() if count > 1]
-            if not shared:
-                return routes, None
-            for node in shared:
-                history[node] = history.get(node, 0.0) + 1.0
-        counts = {}
-        for net, route in routes.items():
-            for node in route.nodes:
-                if usage.get(node, 0) > 1:
-                    counts[net] = counts.get(net, 0) + 1
-        return routes, max(sorted(counts), key=lambda n: counts[n]) if counts else order[-1]
+    def solution(self, solver):
+        grid = self.grid
+        nets = {net: NetRoute(net) for net in self.order}
+        for (net, node), var in self.use.items():
+            if solver.Value(var):
+                (nets[net].metal if node[0] == METAL else nets[net].poly).add(node[1:])
+        for (net, pair), var in self.edge.items():
+            if solver.Value(var):
+                nets[net].edges.add(pair)
+                kinds = sorted(node[0] for node in pair)
+                if kinds == [METAL, POLY]:
+                    nets[net].contacts.add(next(iter(pair))[1:])
+        for (net, index, option), var in self.diff.items():
+            if solver.Value(var):
+                nets[net].diffusion.add(option)
+        for (net, slot), var in self.rail.items():
+            if solver.Value(var):
+                nets[net].rails.add(slot)
+        blocks = {}
+        for (net, row, first), var in self.run.items():
+            if solver.Value(var):
+                nets[net].pin = (row, first, first + self.pin_length)
+                blocks[net] = {(slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
+                               for slot in range(first - 1, first + self.pin_length + 2) if 0 <= slot < grid.slots}
+        return Routing(grid, nets, list(self.terminals), self.pins, blocks)
 
-    def allowed(self, node, net, owner):
-        return owner.get(node, net) == net
 
-    def cost(self, node, net, usage, history, pressure, mine):
-        if node in mine:
-            return 0.0
-        extra = self.penalty(node, net) + history.get(node, 0.0)
-        return extra + pressure * usage.get(node, 0)
+# Negotiated congestion on the same grid
+class Negotiator:
+    """Rip-up and reroute: nets may share nodes at a price that grows until none do
 
-    def search(self, sources, targets, net, owner, usage, history, pressure, mine):
-        """Cheapest path from any source node to any target node"""
-        targets = set(targets)
-        heap = []
-        counter = itertools.count()
+    A net's contact pads, offset diffusion contacts and pin bars keep a halo of nodes that
+    other nets pay for as if they were taken.
+    """
+
+    def __init__(self, cell, grid, terminals, pins, pin_length, order, margin):
+        self.cell = cell
+        self.grid = grid
+        self.terminals = terminals
+        self.pins = tuple(pins)
+        self.pin_length = pin_length
+        self.order = order
+        self.forced = {(POLY,) + node: net for node, net in grid.forced.items()}
+        self.adjacent = {}
+        for pair in list(grid.metal_edges()) + list(grid.all_poly_edges()) + \
+                [frozenset(((METAL, s, r), (POLY, s, r))) for s, r in grid.contacts]:
+            a, b = tuple(pair)
+            self.adjacent.setdefault(a, []).append(b)
+            self.adjacent.setdefault(b, []).append(a)
+        for node in self.adjacent:
+            self.adjacent[node].sort(key=str)
+        self.windows = {net: self.window(net, margin) for net in order}
+
+    def window(self, net, margin):
+        slots = []
+        for terminal in self.terminals:
+            if terminal.net == net:
+                slots += [n.slot if isinstance(n, Contact) else n[0] for n in terminal.nodes]
+        slots += [slot for (slot, _), owner in self.grid.forced.items() if owner == net]
+        if not slots:
+            return 0, self.grid.slots - 1
+        low = max(0, min(slots) - margin)
+        high = min(self.grid.slots - 1, max(slots) + margin)
+        if net in self.pins and high - low < self.pin_length + 2:
+            low = max(0, low - 1)
+            high = min(self.grid.slots - 1, high + 1)
+        return low, high
+
+    def step(self, a, b):
+        if a[0] != b[0]:
+            return 3.0
+        return 1.0 if a[0] == METAL else 1.5
+
+    def price(self, node, net, usage, history, pressure):
+        owner = self.forced.get(node)
+        if owner is not None:
+            return 0.0 if owner == net else None
+        others = sum(count for other, count in usage.get(node, {}).items() if other != net)
+        return history.get(node, 0.0) + pressure * others
+
+    def search(self, net, sources, targets, usage, history, pressure):
+        """Cheapest path from the tree to any target node, inside the net's window"""
+        low, high = self.windows[net]
         best = {}
         previous = {}
-        for node in sorted(sources, key=node_key):
+        heap = []
+        counter = itertools.count()
+        for node in sorted(sources, key=str):
             best[node] = 0.0
             heapq.heappush(heap, (0.0, next(counter), node))
         while heap:
             cost, _, node = heapq.heappop(heap)
-            if cost > best.get(node, float("inf")):
+            if cost > best[node] + 1e-12:
                 continue
             if node in targets:
                 path = [node]
                 while path[-1] in previous:
                     path.append(previous[path[-1]])
-                return cost, path[::-1]
-            for other, step, _ in self.grid.neighbours(node):
-                if not self.allowed(other, net, owner):
+                return cost + targets[node], path[::-1]
+            for other in self.adjacent.get(node, ()):
+                if not low <= other[1] <= high:
                     continue
-                total = cost + step + self.cost(other, net, usage, history, pressure, mine)
-                if total < best.get(other, float("inf")) - 1e-9:
+                extra = self.price(other, net, usage, history, pressure)
+                if extra is None:
+                    continue
+                total = cost + self.step(node, other) + extra
+                if total < best.get(other, float("inf")) - 1e-12:
                     best[other] = total
                     previous[other] = node
                     heapq.heappush(heap, (total, next(counter), other))
         return None
 
-    def route_net(self, net, owner, usage, history, pressure):
-        items = sorted(self.terminals[net], key=lambda t: (len(t.nodes), [node_key(n) for n in t.nodes]))
-        route = NetRoute(net)
-        first = items[0]
-        start = first.nodes[len(first.nodes) // 2] if len(first.nodes) > 1 else first.nodes[0]
-        route.nodes.add(start)
-        if first.kind == "diff":
-            route.diffusion.add(start)
-        rest = items[1:]
-        while rest:
+    def route_net(self, net, usage, history, pressure):
+        wire = NetRoute(net)
+        for pair, owner in self.grid.forced_edges.items():
+            if owner == net:
+                a, b = sorted(pair)
+                wire.edges.add(frozenset(((POLY,) + a, (POLY,) + b)))
+        goals = []
+        for terminal in self.terminals:
+            if terminal.net != net:
+                continue
+            if terminal.kind == "gate":
+                goals.append(("gate", {(POLY,) + terminal.nodes[0]: 0.0}, terminal))
+            else:
+                targets = {(METAL, o.slot, o.row): (0.0 if not o.blocks else 0.5) for o in terminal.nodes}
+                goals.append(("diff", targets, terminal))
+        tree = set()
+        if net in SUPPLY_RAILS:
+            # the rail runs under every slot, so each terminal goes to it on its own
+            low, high = self.windows[net]
+            row = 0 if net == "VSS" else self.grid.top
+            rail = {(METAL, slot, row): 0.5 for slot in range(low, high + 1)}
+            for kind, targets, terminal in goals:
+                sources = self.chain(terminal) if kind == "gate" else set(targets)
+                found = self.search(net, sources, rail, usage, history, pressure)
+                if found is None:
+                    return None
+                path = found[1]
+                tree |= sources if kind == "gate" else set()
+                self.add_path(wire, tree, path)
+                self.reached(wire, kind, path[0], terminal)
+                wire.rails.add(path[-1][1])
+            goals = []
+        elif goals:
+            goals.sort(key=lambda goal: (goal[0] != "gate", len(goal[1])))
+            kind, targets, terminal = goals.pop(0)
+            if kind == "gate":
+                tree |= self.chain(terminal)
+            else:
+                node = sorted(targets, key=lambda n: (targets[n], str(n)))[0]
+                tree.add(node)
+                self.reached(wire, kind, node, terminal)
+        while goals:
             best = None
-            for terminal in rest:
-                found = self.search(route.nodes, terminal.nodes, net, owner, usage, history, pressure, route.nodes)
+            for number, (kind, targets, terminal) in enumerate(goals):
+                if kind == "gate" and set(targets) & tree:
+                    best = ((0.0, [next(iter(set(targets) & tree))]), number)
+                    break
+                found = self.search(net, tree, targets, usage, history, pressure)
                 if found and (best is None or found[0] < best[0][0] - 1e-9):
-                    best = (found, terminal)
+                    best = (found, number)
             if best is None:
                 return None
-            (cost, path), terminal = best
-            rest.remove(terminal)
-            self.add_path(route, path)
-            if terminal.kind == "diff":
-                route.diffusion.add(path[-1])
-        if net in self.pins and not self.add_pin(route, owner, usage, history, pressure, self.pin_length):
+            (cost, path), number = best
+            kind, targets, terminal = goals.pop(number)
+            self.add_path(wire, tree, path)
+            if kind == "gate":
+                tree |= self.chain(terminal)
+            self.reached(wire, kind, path[-1], terminal)
+        if net in self.pins and not self.add_pin(wire, tree, usage, history, pressure):
             return None
-        return route
+        for node in tree:
+            (wire.metal if node[0] == METAL else wire.poly).add(node[1:])
+        return wire
 
-    def add_path(self, route, path):
+    @staticmethod
+    def chain(terminal):
+        return {(POLY,) + node for node in terminal.chain}
+
+    def reached(self, wire, kind, node, terminal):
+        if kind == "diff":
+            wire.diffusion.add(next(o for o in terminal.nodes if (METAL, o.slot, o.row) == node))
+
+    def add_path(self, wire, tree, path):
         for a, b in zip(path, path[1:]):
-            route.edges.add(frozenset((a, b)))
-            if POLY in (a[1], b[1]) and a[1] != b[1]:
-                route.contacts.add(a[0])
-        route.nodes |= set(path)
+            wire.edges.add(frozenset((a, b)))
+            if a[0] != b[0]:
+                wire.contacts.add(a[1:])
+        tree.update(path)
 
-    def add_pin(self, route, owner, usage, history, pressure, length=2):
-        """Metal1 for a pin: a run over `length` slot steps (the drawing then finds room for a Via1 bar)"""
+    def add_pin(self, wire, tree, usage, history, pressure):
+        """A run of pin_length slot steps on one row, joined to the tree by the cheapest path"""
+        low, high = self.windows[wire.net]
         best = None
-        for track in range(len(self.grid.tracks)):
-            for first in range(0, self.grid.slots - length):
-                run = [(first + k, track) for k in range(length + 1)]
-                if not all(self.allowed(node, route.net, owner) for node in run):
+        for row in range(len(self.grid.rows)):
+            for first in range(low, high - self.pin_length + 1):
+                run = [(METAL, first + k, row) for k in range(self.pin_length + 1)]
+                prices = [self.price(node, wire.net, usage, history, pressure) for node in run]
+                halo = [(METAL, slot, side) for side in (row - 1, row + 1) if 0 <= side < len(self.grid.rows)
+                        for slot in range(first - 1, first + self.pin_length + 2) if 0 <= slot < self.grid.slots]
+                prices += [self.price(node, wire.net, usage, history, pressure) or 0.0 for node in halo]
+                if None in prices:
                     continue
-                price = sum(self.cost(node, route.net, usage, history, pressure, route.nodes) for node in run)
-                if any(node in route.nodes for node in run):
+                if tree & set(run):
                     cost, path = 0.0, []
                 else:
-                    found = self.search(route.nodes, run, route.net, owner, usage, history, pressure, route.nodes)
+                    found = self.search(wire.net, tree, {node: 0.0 for node in run}, usage, history, pressure)
                     if not found:
                         continue
                     cost, path = found
-                key = (cost + price + (1.0 if track == self.grid.band else 0.0), first, track)
+                if not self.pin_fits(wire, tree, path, row, first, halo):
+                    continue
+                key = (cost + sum(prices) + len(run), row, first)
                 if best is None or key < best[0]:
-                    best = (key, run, path, track, first)
+                    best = (key, run, path, row, first)
         if best is None:
             return False
-        _, run, path, track, first = best
+        _, run, path, row, first = best
         if path:
-            self.add_path(route, path)
-        self.add_path(route, run)
-        route.pin = (track, first, first + length)
+            self.add_path(wire, tree, path)
+        self.add_path(wire, tree, run)
+        wire.pin = (row, first, first + self.pin_length)
         return True
 
-
-# Node prices tried in turn: the first keeps nets off each other's contacts and off the band
-# track; the later ones let a net cross another's gate column in Metal1 while that net runs
-# under it in GatPoly, which the first price can make too dear to find.
-WEIGHTS = ((8.0, 2.0), (1.0, 1.0), (0.0, 0.0))
-
-
-def route(cell_name, grid, terminals, pins, rails, order=None, attempts=24, pin_length=2):
-    """Route every net; on a failure try other net orders and node prices, up to a count"""
-    topological = net_order(terminals, grid)
-    if order and sorted(order) != sorted(topological):
-        raise RouteError(cell_name, set(order) ^ set(topological), "the given net order names other nets")
-    first = list(order) if order else topological
-    if order:
-        # a stated order is tried alone, so that a call that no longer routes fails fast
-        attempts = 1
-    failures = {}
-    tried = 0
-    for weights in WEIGHTS:
-        router = Router(cell_name, grid, terminals, pins, rails, pin_length, weights)
-        queue = itertools.chain([first], (list(p) for p in itertools.permutations(first)))
-        seen = set()
-        for candidate in queue:
-            if len(seen) >= attempts:
-                break
-            key = tuple(candidate)
-            if key in seen:
+    def pin_fits(self, wire, tree, path, row, first, halo):
+        """The net's own Metal1 beside its pin only as a riser from the run itself"""
+        edges = set(wire.edges) | {frozenset(pair) for pair in zip(path, path[1:])}
+        nodes = tree | set(path)
+        last = first + self.pin_length
+        for node in halo:
+            if node not in nodes:
                 continue
-            seen.add(key)
-            tried += 1
-            routes, failed = router.run(candidate)
-            if failed is None:
-                return Routing(grid, routes, dict(rails))
-            failures[failed] = failures.get(failed, 0) + 1
-    left = sorted(failures, key=lambda n: -failures[n])
-    raise RouteError(cell_name, left, f"no free path in {tried} tries of net order and node price")
+            riser = frozenset(((METAL, node[1], row), node))
+            if not first <= node[1] <= last or riser not in edges:
+                return False
+            for other in ((METAL, node[1] - 1, node[2]), (METAL, node[1] + 1, node[2])):
+                if frozenset((node, other)) in edges:
+                    return False
+        return True
+
+    def halo(self, wire):
+        """Nodes that the net's pads and pin keep others from"""
+        grid = self.grid
+        nodes = set()
+        padded = set(wire.contacts)
+        for slot, row in wire.contacts:
+            for other in (slot - 1, slot + 1):
+                if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
+                    padded.add((other, row))
+        for slot, level in padded:
+            for side in (level - 1, level + 1):
+                if (slot, side) in grid.poly and abs(grid.poly_y[side] - grid.poly_y[level]) < grid.padded_close - 1e-9:
+                    nodes.add((POLY, slot, side))
+        for slot, level in wire.poly:
+            for side in (level - 1, level + 1):
+                if (slot, side) in grid.poly and abs(grid.poly_y[side] - grid.poly_y[level]) < grid.close - 1e-9:
+                    nodes.add((POLY, slot, side))
+        for option in wire.diffusion:
+            nodes |= {(METAL, option.slot, row) for row in option.blocks}
+        if wire.pin:
+            row, first, last = wire.pin
+            nodes |= {(METAL, slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
+                      for slot in range(first - 1, last + 2) if 0 <= slot < grid.slots}
+        return nodes - {(METAL,) + n for n in wire.metal} - {(POLY,) + n for n in wire.poly}
+
+    def occupy(self, usage, wire, sign):
+        for node in [(METAL,) + n for n in wire.metal] + [(POLY,) + n for n in wire.poly] + sorted(self.halo(wire)):
+            counts = usage.setdefault(node, {})
+            counts[wire.net] = counts.get(wire.net, 0) + sign
+            if not counts[wire.net]:
+                del counts[wire.net]
+
+    def run(self, rounds):
+        usage = {}
+        history = {}
+        routes = {}
+        for number in range(rounds):
+            pressure = 0.5 * (1.15 ** number)
+            for net in self.order:
+                if net in routes:
+                    self.occupy(usage, routes[net], -1)
+                wire = self.route_net(net, usage, history, pressure)
+                if wire is None:
+                    return None, [net]
+                routes[net] = wire
+                self.occupy(usage, wire, 1)
+            shared = [node for node, counts in usage.items() if len(counts) > 1]
+            if not shared:
+                return Routing(self.grid, routes, list(self.terminals), self.pins, self.pin_blocks(routes)), []
+            for node in shared:
+                history[node] = history.get(node, 0.0) + 1.0
+        left = sorted({net for node, counts in usage.items() if len(counts) > 1 for net in counts})
+        return None, left
+
+    def pin_blocks(self, routes):
+        grid = self.grid
+        blocks = {}
+        for net, wire in routes.items():
+            if wire.pin:
+                row, first, last = wire.pin
+                blocks[net] = {(slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
+                               for slot in range(first - 1, last + 2) if 0 <= slot < grid.slots}
+        return blocks
+
+
+def close_gaps(routing):
+    """Join a net's own GatPoly nodes that sit too close to stay apart"""
+    grid = routing.grid
+    padded = set()
+    for wire in routing.nets.values():
+        for slot, row in wire.contacts:
+            padded.add((slot, row))
+            for other in (slot - 1, slot + 1):
+                if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
+                    padded.add((other, row))
+    for slot, a, b, distance in grid.close_pairs():
+        near = distance < grid.close - 1e-9 or (
+            distance < grid.padded_close - 1e-9 and ((slot, a) in padded or (slot, b) in padded))
+        if not near:
+            continue
+        for wire in routing.nets.values():
+            if (slot, a) in wire.poly and (slot, b) in wire.poly:
+                wire.edges.add(frozenset(((POLY, slot, a), (POLY, slot, b))))
+
+
+def prepare(grid, terminals, pins):
+    order = net_order(terminals, grid, pins)
+    for node, net in sorted(grid.forced.items()):
+        if net not in order:
+            order.append(net)
+    return order
+
+
+def negotiate(cell_name, grid, terminals, pins, pin_length=2, margin=3, rounds=30):
+    """Route by negotiated congestion; a failure here proves nothing"""
+    order = prepare(grid, terminals, pins)
+    negotiator = Negotiator(cell_name, grid, terminals, pins, pin_length, order, margin)
+    routing, left = negotiator.run(rounds)
+    if routing is None:
+        raise RouteError(cell_name, left, f"negotiation left nodes shared after {rounds} rounds")
+    close_gaps(routing)
+    problems = check(routing)
+    if problems:
+        raise RouteError(cell_name, sorted({net for net, _ in problems}),
+                         "grid check: " + "; ".join(text for _, text in problems[:4]))
+    routing.status = "negotiated"
+    return routing
+
+
+def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0):
+    """Route with the exact model: a routing, a proof that none exists, or a failure as undecided"""
+    order = prepare(grid, terminals, pins)
+    model = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
+    model.build()
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_deterministic_time = work
+    solver.parameters.linearization_level = 0
+    status = solver.Solve(model.model)
+    if status == cp_model.INFEASIBLE:
+        raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement")
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise RouteError(cell_name, order, f"undecided after {work:g} units of deterministic work")
+    routing = model.solution(solver)
+    routing.status = "exact"
+    problems = check(routing)
+    if problems:
+        raise RouteError(cell_name, sorted({net for net, _ in problems}),
+                         "grid check: " + "; ".join(text for _, text in problems[:4]))
+    return routing
+
+
+def route(cell_name, grid, terminals, pins, pin_length=2, work=20.0, margin=3, rounds=30):
+    """Negotiation first; where it fails, the exact model decides"""
+    try:
+        return negotiate(cell_name, grid, terminals, pins, pin_length, margin, rounds)
+    except RouteError:
+        return decide(cell_name, grid, terminals, pins, pin_length, margin, work)
+
+
+# Grid check, apart from the model
+def check(routing):
+    """Connectivity, shorts and spacing on the grid; a list of (net, problem)"""
+    grid = routing.grid
+    problems = []
+    owner = {}
+    for net, wire in sorted(routing.nets.items()):
+        for node in [(METAL,) + n for n in wire.metal] + [(POLY,) + n for n in wire.poly]:
+            if node in owner and owner[node] != net:
+                problems.append((net, f"{net} and {owner[node]} share {node}"))
+            owner[node] = net
+    for node, net in grid.forced.items():
+        if owner.get((POLY,) + node) != net:
+            problems.append((net, f"gate line of {net} at {node} is not held by it"))
+
+    for net, wire in sorted(routing.nets.items()):
+        nodes = {(METAL,) + n for n in wire.metal} | {(POLY,) + n for n in wire.poly}
+        for node in nodes:
+            layer, slot, level = node
+            if layer == METAL and not (0 <= slot < grid.slots and 0 <= level < len(grid.rows)):
+                problems.append((net, f"{net} holds {node}, off the grid"))
+            if layer == POLY and (slot, level) not in grid.poly:
+                problems.append((net, f"{net} holds GatPoly at {node}, where none may lie"))
+        for pair in wire.edges:
+            a, b = tuple(pair)
+            if a not in nodes or b not in nodes:
+                problems.append((net, f"{net} has an edge {sorted(pair)} off its own nodes"))
+            elif b not in set(grid.neighbours(a)):
+                problems.append((net, f"{net} has an edge {sorted(pair)} that is not a grid edge"))
+        for slot, row in wire.contacts:
+            if (slot, row) not in grid.contacts:
+                problems.append((net, f"{net} has a gate contact at {(slot, row)}, where none may sit"))
+        for option in wire.diffusion:
+            if (METAL, option.slot, option.row) not in nodes:
+                problems.append((net, f"{net} contacts diffusion at {option.slot} without its Metal1"))
+            for row in option.blocks:
+                other = owner.get((METAL, option.slot, row))
+                joined = frozenset(((METAL, option.slot, option.row), (METAL, option.slot, row))) in wire.edges
+                if other is not None and (other != net or not joined):
+                    problems.append((net, f"offset contact of {net} at slot {option.slot} meets {other} on row {row}"))
+        row = 0 if net == "VSS" else grid.top
+        for slot in wire.rails:
+            if net not in SUPPLY_RAILS or (slot, row) not in wire.metal:
+                problems.append((net, f"{net} has a rail strap at slot {slot} without a rail or Metal1"))
+
+    # pins and their neighbouring rows
+    for net in routing.pins:
+        wire = routing.nets.get(net)
+        if wire is None or wire.pin is None:
+            problems.append((net, f"pin {net} has no run"))
+            continue
+        row, first, last = wire.pin
+        run = [(slot, row) for slot in range(first, last + 1)]
+        if not set(run) <= wire.metal:
+            problems.append((net, f"pin {net} run is not its own Metal1"))
+        for slot, side in routing.pin_blocks.get(net, ()):
+            other = owner.get((METAL, slot, side))
+            if other is None:
+                continue
+            riser = frozenset(((METAL, slot, row), (METAL, slot, side))) in wire.edges
+            if other != net or not (first <= slot <= last and riser):
+                problems.append((net, f"{other} on row {side} at slot {slot} is too close to pin {net}"))
+
+    # GatPoly spacing within a slot
+    padded = set()
+    for net, wire in routing.nets.items():
+        for slot, row in wire.contacts:
+            padded.add((slot, row))
+            for other in (slot - 1, slot + 1):
+                if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
+                    padded.add((other, row))
+    for slot, a, b, distance in grid.close_pairs():
+        near = distance < grid.close - 1e-9 or (
+            distance < grid.padded_close - 1e-9 and ((slot, a) in padded or (slot, b) in padded))
+        first, second = owner.get((POLY, slot, a)), owner.get((POLY, slot, b))
+        if not near or first is None or second is None:
+            continue
+        edges = routing.nets[first].edges
+        joined = frozenset(((POLY, slot, a), (POLY, slot, b))) in edges
+        if first != second or not joined:
+            problems.append((first, f"GatPoly of {first} and {second} at slot {slot} levels {a}, {b} "
+                                    f"are {distance} um apart"))
+            continue
+        for pad, beside in (((slot, a), b), ((slot, b), a)):
+            if pad not in padded or distance < grid.close - 1e-9:
+                continue
+            node = (POLY, slot, beside)
+            pad_node = (POLY,) + pad
+            fill = (slot, pad[1], beside) in grid.fills
+            if any(frozenset((node, (POLY, slot + side, beside))) in edges and
+                   (not fill or frozenset((pad_node, (POLY, slot + side, pad[1]))) in edges) for side in (-1, 1)):
+                problems.append((first, f"GatPoly of {first} turns at slot {slot} level {beside} the way "
+                                        f"its own pad's strap leaves, {distance} um away"))
+
+    # every terminal of a net in one piece
+    for net, wire in sorted(routing.nets.items()):
+        graph = nx.Graph()
+        graph.add_nodes_from({(METAL,) + n for n in wire.metal} | {(POLY,) + n for n in wire.poly})
+        graph.add_edges_from(tuple(pair) for pair in wire.edges)
+        ends = []
+        for index, terminal in enumerate(routing.terminals):
+            if terminal.net != net:
+                continue
+            if terminal.kind == "gate":
+                ends.append((POLY,) + terminal.nodes[0])
+                continue
+            hub = ("diff", index)
+            chosen = [o for o in terminal.nodes if o in wire.diffusion]
+            if not chosen:
+                problems.append((net, f"{net} leaves a diffusion terminal at slot {terminal.nodes[0].slot} uncontacted"))
+            graph.add_edges_from((hub, (METAL, o.slot, o.row)) for o in chosen)
+            ends.append(hub)
+        if net in SUPPLY_RAILS:
+            row = 0 if net == "VSS" else grid.top
+            graph.add_edges_from((("rail", net), (METAL, slot, row)) for slot in wire.rails)
+            ends.append(("rail", net))
+        if wire.pin:
+            ends.append((METAL, wire.pin[1], wire.pin[0]))
+        for end in ends:
+            if end not in graph:
+                problems.append((net, f"{net} does not reach its terminal {end}"))
+        ends = [end for end in ends if end in graph]
+        if ends and not all(nx.has_path(graph, ends[0], end) for end in ends[1:]):
+            problems.append((net, f"{net} is not in one piece"))
+    return problems

@@ -1,0 +1,24 @@
+* lm_saff_case: sense-amplifier flip-flop
+.SUBCKT lm_saff_case CLK D Q QN VDD VSS
+*.PININFO CLK:I D:I Q:O QN:O VDD:B VSS:B
+MN0 d_bar D VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP0 d_bar D VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MP1 set_bar CLK VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MP2 reset_bar CLK VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MP3 set_bar reset_bar VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MP4 reset_bar set_bar VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MN1 set_bar reset_bar left VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN2 reset_bar set_bar right VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN3 left D foot VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN4 right d_bar foot VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN5 left VDD right VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN6 foot CLK VSS VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
+MP5 Q set_bar VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP6 Q QN VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN7 Q set_bar q_stack VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN8 q_stack QN VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP7 QN reset_bar VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP8 QN Q VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN9 QN reset_bar qn_stack VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN10 qn_stack Q VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+.ENDS

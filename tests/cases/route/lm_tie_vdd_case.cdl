@@ -1,0 +1,7 @@
+* lm_tie_vdd_case: inverter with an always-on foot
+.SUBCKT lm_tie_vdd_case A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A foot VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 foot VDD VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS
