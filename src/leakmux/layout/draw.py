@@ -735,7 +735,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
             except route.RouteError as error:
                 failures.append(error)
                 note(placement, str(error))
-                undecided.append((placement, grid, terminals, pins))
+                undecided.append((placement, grid, terminals, pins, getattr(error, "routes", None)))
                 continue
         try:
             layout = assemble(rules, drawn, placement, routing, geo)
@@ -744,9 +744,9 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         except LayoutError as error:
             failures.append(error)
             note(placement, str(error))
-    for placement, grid, terminals, pins in undecided:
+    for placement, grid, terminals, pins, hint in undecided:
         try:
-            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=work)
+            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, hint=hint)
             layout = assemble(rules, drawn, placement, routing, geo)
             note(placement, f"{routing.status}, {layout.width} um")
             return layout

@@ -782,6 +782,7 @@ class Negotiator:
                     self.occupy(usage, routes[net], -1)
                 wire = self.route_net(net, usage, history, pressure)
                 if wire is None:
+                    self.last = routes
                     return None, [net]
                 routes[net] = wire
                 self.occupy(usage, wire, 1)
@@ -791,6 +792,7 @@ class Negotiator:
             for node in shared:
                 history[node] = history.get(node, 0.0) + 1.0
         left = sorted({net for node, counts in usage.items() if len(counts) > 1 for net in counts})
+        self.last = routes
         return None, left
 
     def pin_blocks(self, routes):
@@ -838,21 +840,33 @@ def negotiate(cell_name, grid, terminals, pins, pin_length=2, margin=3, rounds=3
     negotiator = Negotiator(cell_name, grid, terminals, pins, pin_length, order, margin)
     routing, left = negotiator.run(rounds)
     if routing is None:
-        raise RouteError(cell_name, left, f"negotiation left nodes shared after {rounds} rounds")
+        error = RouteError(cell_name, left, f"negotiation left nodes shared after {rounds} rounds")
+        error.routes = negotiator.last
+        raise error
     close_gaps(routing)
     problems = check(routing)
     if problems:
-        raise RouteError(cell_name, sorted({net for net, _ in problems}),
-                         "grid check: " + "; ".join(text for _, text in problems[:4]))
+        error = RouteError(cell_name, sorted({net for net, _ in problems}),
+                           "grid check: " + "; ".join(text for _, text in problems[:4]))
+        error.routes = routing.nets
+        raise error
     routing.status = "negotiated"
     return routing
 
 
-def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0):
-    """Route with the exact model: a routing, a proof that none exists, or a failure as undecided"""
+def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, hint=None):
+    """Route with the exact model: a routing, a proof that none exists, or a failure as undecided
+
+    A negotiated routing, even one with shared nodes, may be given as a hint for the search.
+    """
     order = prepare(grid, terminals, pins)
     model = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
     model.build()
+    for (net, node), var in sorted(model.use.items(), key=lambda item: (item[0][0], str(item[0][1]))):
+        wire = (hint or {}).get(net)
+        if wire is not None:
+            held = node[1:] in (wire.metal if node[0] == METAL else wire.poly)
+            model.model.AddHint(var, held)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
