@@ -163,3 +163,78 @@ built to break the generator. Each finding below came with its failing case.
      - low
      - The departures are written in the document "Layout generator".
      - Not covered by a measurement yet.
+
+Review of the revised generator
+-------------------------------
+
+The Generator section of the plan was rewritten after the next cells were tried
+on the first generator, and one reviewer worked concrete cases against the
+revised plan before it was built (the document "Design review of the leakmux
+plan", rows 14 to 18). The table below is the project's record of those
+findings and of the test or run that covers each in the generator as built.
+
+.. list-table:: Findings on the revised generator
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Rows at y = 0.52 + 0.34 k miss the gate-contact band, so the kit's output sizes (NMOS 0.74 um, PMOS 1.12 um) get no gate contact.
+     - high
+     - The rows are counted down from the top edge of the PMOS diffusion at the pitch M1.a + M1.b, which gives eight rows from 0.80 to 3.18 with 1.82 inside the band. The generator refuses a rule table that leaves no row in the band.
+     - tests/test_rules.py (the rows and the band from the rule table). tests/test_generator.py (a gate contact at 1.82 on an NMOS 0.74 / PMOS 1.12 column, none at 1.48 or 2.16).
+   * - 15
+     - A split gate column at the kit's output sizes leaves 0.73 um of channel, less than two contact pads need, so the three-state output stacks would need twice the columns.
+     - high
+     - GatPoly straps run below the NMOS row and above the PMOS row, and a gate may be contacted in a neighbouring slot through a strap.
+     - tests/test_route_cases.py (the einvn output stack at the kit's sizes, with two fingers each way, as a router case). ``signoff`` drc and lvs of lm_einvn_1.
+   * - 16
+     - A 0.21 um pin bar on a 0.34 um row pitch is 0.155 um from a wire on the next row.
+     - medium
+     - A pin run keeps both neighbouring rows free over its length and one slot beyond each end, and the grid check refuses any other net there.
+     - tests/test_generator.py (every pin bar keeps M1.b from every other net's Metal1, and a bar 0.155 um from a wire is flagged). tests/test_route.py (a net beside a pin run fails the grid check). ``signoff`` drc of every cell.
+   * - 17
+     - A gate contact on a low row checked only against its own column lands 0.055 um from a wider neighbour's diffusion on shared diffusion.
+     - medium
+     - A gate contact is allowed only where it keeps Cnt.e, and its pad Gat.d, from the diffusion of every device within two slots, and compaction keeps Cnt.e and Gat.d from every Activ shape.
+     - tests/test_generator.py (a 0.39 um NMOS beside a 0.74 um one on shared diffusion). ``signoff`` lvs of every cell.
+   * - 18
+     - The M1.c1 endcap does not fit a 0.34 um row pitch across the rows, so a router that treats rows and slots as free returns layouts that DRC refuses.
+     - medium
+     - Every Metal1 pad takes its endcaps along its row, where compaction spaces them; an offset diffusion contact keeps the next row free in its slot.
+     - tests/test_generator.py (every Cont has M1.c1 on two opposite sides in the built cells). ``signoff`` drc of every cell.
+
+Findings while building it
+--------------------------
+
+These faults were found in DRC runs of the first builds on the new grid and are
+fixed in the generator as built.
+
+.. list-table:: Findings while building the revised generator
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A gate contact was placed on a row in a gate slot without a gate, where the island's diffusion runs through (Cnt.j, Gat.f and Act.c in lm_einvn_1).
+     - GatPoly in a gate slot without a gate keeps Gat.d from the diffusion that runs through it.
+     - ``signoff`` drc of lm_einvn_1, whose stick diagram has such slots.
+   * - 2
+     - A strap of normal width left a contact's pad-high neighbour and met a gate line 0.13 um away, a Gat.b notch (lm_mux2_1).
+     - Compaction keeps Gat.b between two pieces of one net where both reach past the run that joins them.
+     - tests/test_generator.py (no notch under Gat.b in any net's GatPoly of the built cells).
+   * - 3
+     - A pad and its own net's strap on the next level left a 0.125 um notch (lm_mux2_1).
+     - Next to its own pad a net may turn only away from the pad's strap, and the two merge at the pad's width where the diffusion leaves room; the model and the grid check both hold this.
+     - tests/test_generator.py (the notch test above). tests/test_route.py (grid check).
+   * - 4
+     - A Metal1 piece of one contact pad broke M1.d (0.09 um2).
+     - A piece of one or two nodes is lengthened along its row to M1.d.
+     - ``signoff`` drc of lm_mux2_1.

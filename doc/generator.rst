@@ -3,99 +3,143 @@ Layout generator
 
 The generator draws every leakmux cell from two sources: the hand-written
 schematic ``cells/<cell>.cdl`` and the generator call ``cells/<cell>.py``. It
-writes ``build/gds/<cell>.gds`` and ``lef/<cell>.lef``. Every dimension comes
-from ``tech/sg13g2_rules.toml``, which ``tools/make_rules.py`` writes from the
-kit's KLayout rule values and from the template of ``sg13g2_inv_1`` and
+writes ``build/gds/<cell>.gds`` and ``build/lef/<cell>.lef``. Every dimension
+comes from ``tech/sg13g2_rules.toml``, which ``tools/make_rules.py`` writes from
+the kit's KLayout rule values and from the template of ``sg13g2_inv_1`` and
 ``sg13g2_mux2_1``. Run it with::
 
     leakmux build [CELL ...]
 
+Each cell is built in a process of its own, two at a time by default
+(``--jobs``), and the build prints each cell's width, CPU time and peak memory.
 The same sources give byte-equal GDS and LEF.
 
-Template
---------
+Template and grid
+-----------------
 
 Cells are 3.78 um high on the 0.48 um CoreSite, with the kit's rails, taps,
 NWell and pSD, so they abut the kit's cells in either flip.
+
+Inside a cell, Metal1 runs on eight rows at the pitch M1.a + M1.b (0.34 um),
+counted down from the top edge of the PMOS diffusion. The block's 0.42 um
+tracks do not bind inside a cell.
 
 ===========================  ==========================================
 item                         position
 ===========================  ==========================================
 NMOS diffusion               from y = 0.59 up, at most to 1.44 (NW.d)
 PMOS diffusion               from y = 3.18 down, at most to 2.06 (NW.c)
-Metal1 tracks                y = 0.84, 1.26, 1.68, 2.10, 2.52, 2.94
-NMOS diffusion contacts      on the track at 0.84
-PMOS diffusion contacts      on the track at 2.94
-gate contacts                on the track at 1.68, inside the band 1.58 to 1.92
+Metal1 rows                  y = 0.80, 1.14, 1.48, 1.82, 2.16, 2.50, 2.84, 3.18
+gate-contact band            y = 1.58 to 1.92 (Cnt.e from both rows); row 1.82
+GatPoly strap below NMOS     y = 0.455 (Gat.d from the NMOS diffusion)
+GatPoly strap above PMOS     y = 3.315 (Gat.d from the PMOS diffusion)
 ===========================  ==========================================
 
-Every device is one finger with l = 0.13 um. An NMOS must be 0.40 to 0.85 um
-wide and a PMOS 0.39 to 1.12 um, so that a contact fits on its track and the
-diffusion keeps NW.c and NW.d. A wider device is written in the schematic as
-parallel fingers.
+The columns alternate between diffusion slots and gate slots. Their x positions
+are found after routing, by compaction.
+
+Devices
+-------
+
+Every device has l = 0.13 um. A device of several fingers is written in the
+schematic with its total width and ``ng``, as the kit writes it, or given a
+finger count in the call (``"fingers": {"MN5": 2}``). The fingers share
+diffusion, source and drain swapped from one finger to the next, and LVS merges
+them again. Each finger must be at least 0.30 um wide, and no NMOS may pass NW.d
+nor PMOS NW.c.
+
+A diffusion terminal may be contacted at any row inside its diffusion. Where a
+narrow device holds no row (a PMOS under 0.49 um), the contact sits as near the
+row as the diffusion allows and a short Metal1 riser joins it to the row; that
+riser keeps the next row free in its slot.
 
 Placement
 ---------
 
 Each row is an Euler trail of its diffusion graph, so that series devices share
-diffusion. Gates of one net in the two rows share a column where the two trails
-allow it; a gate that has no partner gets a column of its own. The columns
-alternate between diffusion slots and gate slots.
+diffusion. Gates of one net in the two rows share a column where the trails
+allow it. The other gates either share columns too, as split columns of two
+GatPoly lines cut in the channel, or each take a column of their own. The
+placer tries both.
 
-The generator call may fix the two rows as a stick diagram, one string a row::
+The row orders are paired in the order of a lower bound on the columns they
+need. At most ``builds`` placements are built (400 by default), and the
+``placements`` best of them (8 by default) are kept, ranked by channel density
+and then by width. No list of all pairs is held.
 
-    "N": "sb MN0:S VSS MN3:A1 n1 MN4:S mid ..."
+A stick diagram in the call fixes the order instead, one string a row::
 
-The tokens alternate between a diffusion net and ``DEVICE:GATE``, and ``|``
-separates islands. The layout follows the sticks, the device sizes come from
-the schematic, and LVS compares the two. Without sticks the generator tries the
-best placements in turn.
+    "N": "sb MN0:S VSS MN3:A1 n1 MN4:S mid MN2:sb n0 MN1:A0 VSS MN5:mid X"
+
+The tokens alternate between a diffusion net and ``DEVICE:GATE`` (a finger is
+``DEVICE.k``), and ``|`` separates islands. With ``"split": False`` the
+unpaired gates of the sticks take columns of their own. The layout follows the
+sticks, the sizes come from the schematic, and LVS compares the two.
 
 Routing
 -------
 
-The router works on a grid of slots by the six Metal1 tracks, with one GatPoly
-node a slot at the gate-contact track. A gate reaches Metal1 only through a
-contact at that track, in its own slot or in a neighbouring slot through a
-short GatPoly strap. Such a strap is also how a net crosses another net's
-Metal1: the strap passes under it. Diffusion terminals sit on the outer tracks.
+The router works in GatPoly and Metal1 only. Its grid has a Metal1 node at
+every slot and row and a GatPoly node wherever GatPoly fits: in a gate slot at
+any level, in a diffusion slot only where a strap keeps Gat.d from the
+diffusion, and on the two strap levels outside the rows. A gate's line is fixed
+from the strap level to the first row that passes its diffusion by Gat.c. A
+gate contact may sit wherever its Cont keeps Cnt.e, and its pad Gat.d, from
+every diffusion within reach (the device of the slot and of the slots on either
+side), so a gate can also be contacted in a neighbouring slot through a strap.
+Gates tied to a rail are routed to it like any other terminal.
 
-Nets are ordered by a topological sort of the vertical constraint graph and
-routed by negotiated congestion: a net may take a node that another net holds
-at a price that grows each round, until no node is shared. A node that another
-net will need (its gate contact or its diffusion contact) costs more from the
-start. If no round resolves the sharing, the router tries other net orders and
-then lower prices on those nodes, up to a fixed count, and then fails with the
-cell name and the nets left. The lower prices matter where one net must cross
-another's gate column in Metal1 while that net runs under it in GatPoly. The
-generator may then widen the placement by a slot pair at a time, a bounded
-number of times. No Metal2 is drawn in a cell.
+The grid also holds what the drawn shapes need. A contact pad is 0.30 um of
+GatPoly, so another net's GatPoly may not use the next level in that slot, and
+the net's own GatPoly there must join the pad. A pin takes a run of three
+nodes on one row, and its 0.21 um bar keeps the neighbouring rows free over the
+run and one slot beyond each end. Each Metal1 pad takes its M1.c1 endcaps along
+its row. A Metal1 piece of one or two nodes is lengthened along its row to M1.d.
+
+Every placement first goes to an exact model (CP-SAT from OR-Tools, one worker,
+seed 0) for ``probe`` units of deterministic work (1 by default), which proves
+many placements impossible at once. The others are routed by negotiated
+congestion: the nets, ordered by a topological sort of the vertical constraint
+graph with cycles condensed, are routed in turn and may share nodes at a price
+that grows each round, for ``rounds`` rounds (30). A failure there proves
+nothing, so where no placement routes by negotiation, the exact model gets
+``work`` units (20) for each such placement in turn, starting from the last
+negotiated routing. The model returns a routing or a proof that none exists;
+if it does neither within its work, the cell fails as undecided, naming the
+cell and the nets. Every routing passes a grid check (one net a node, every
+terminal joined, every edge a grid edge, the pad and pin spacings) before any
+shape is drawn. No Metal2 is drawn in a cell.
 
 Compaction and pins
 -------------------
 
 The x position of each slot is the least that keeps every spacing of the rule
-table (Act.b, Gat.b, Gat.d, Cnt.b, Cnt.f, M1.b) to every shape in earlier
-slots, with Euclidean corner distances. Shapes keep half their spacing from the
-cell side, and PMOS diffusion keeps pSD.c inside the implant's overhang. The
-width is rounded up to whole sites.
+table (Act.b, Gat.b, Gat.d, Cnt.b, Cnt.e, Cnt.f, M1.b) to every shape in earlier
+slots, with Euclidean corner distances. Two pieces of one net that a run joins
+count as one shape only where neither reaches past the run, so no notch is
+left. Shapes keep half their spacing from the cell side, and PMOS diffusion
+keeps pSD.c inside the implant's overhang. The width is rounded up to whole
+sites.
 
-Each signal pin then gets a Metal1 bar 0.21 um high on a legal track, touching
-its own net, long enough to hold Via1 landings on two Metal2 tracks
-(x = 0.48 k, away from the cell sides). Where no track has room, the slots
-after the pin are opened and the cell is compacted again.
+Each signal pin gets a Metal1 bar 0.21 um high on its run, stretched along its
+row to hold Via1 landings on two Metal2 tracks (x = 0.48 k, away from the cell
+sides). Where no bar fits, the slot after the run is opened and the cell is
+compacted again.
 
 LEF
 ---
 
 The LEF has ``SITE CoreSite``, ``SYMMETRY X Y``, the rails as ABUTMENT pins and
 every Metal1 shape of a pin's net under its PORT; all other Metal1 is under
-OBS. Ports are written in the schematic's order.
+OBS. Ports are written in the schematic's order. After a layout change, run
+``make views`` to copy the LEF over the committed ``lef/``.
 
 Limits
 ------
 
-The generator draws no diffusion contact except on the outer tracks, and one
-contact a terminal. A device may not be wider than one finger allows. A channel
-that needs more crossings than its GatPoly straps can give fails to route, and
-``signoff/pending`` lists the cases found so far.
+The exact model takes tens of CPU seconds for a cell of twelve devices, and it
+is what routes lm_einvn_1, so that cell misses the budget of 30 CPU-s a cell.
+The negotiated router does not know the spacing rules of a net to its own pads,
+so many of its routings fail the grid check and go to the exact model.
+signoff/pending lists each cell whose width, CPU time or memory misses its
+budget, and each router case that does not route.

@@ -42,7 +42,7 @@ def generator_call(cell, folder=None):
     return call
 
 
-CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "widen", "rounds", "split"}
+CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "polish", "widen", "rounds", "split"}
 
 
 def layout_of(cell, rules, folder=None):

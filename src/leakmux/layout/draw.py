@@ -692,7 +692,7 @@ def diffusion(rules, placement, row, first, last, x, geo, contacts):
 
 
 def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pin_length=2,
-             probe=1.0, work=20.0, widen=0, rounds=30, split=None, log=None):
+             probe=1.0, work=20.0, polish=4.0, widen=0, rounds=30, split=None, log=None):
     """Place, route and draw a cell
 
     Each kept placement, in the placer's order, first goes to the exact model for `probe`
@@ -724,7 +724,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
             failures.append(error)
             continue
         try:
-            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=probe)
+            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=probe, polish=polish)
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))
@@ -746,7 +746,8 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
             note(placement, str(error))
     for placement, grid, terminals, pins, hint in undecided:
         try:
-            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, hint=hint)
+            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, hint=hint,
+                                   polish=polish)
             layout = assemble(rules, drawn, placement, routing, geo)
             note(placement, f"{routing.status}, {layout.width} um")
             return layout

@@ -282,7 +282,6 @@ class Model:
         self.pads()
         self.blocks()
         self.connect()
-        self.objective()
 
     def users(self, node):
         return [(net, self.use[net, node]) for net in self.order if (net, node) in self.use]
@@ -388,6 +387,13 @@ class Model:
                             m.AddBoolOr([var.Not(), use.Not(), riser])
                         else:
                             m.AddBoolOr([var.Not(), use.Not()])
+                    # a contact pad there is wider than the riser and would leave a notch under the bar
+                    for (owner, index, option), contact in self.diff.items():
+                        if owner == net and (option.slot, option.row) == (slot, side):
+                            m.AddBoolOr([var.Not(), contact.Not()])
+                    gate = self.contact_var(net, slot, side)
+                    if gate is not None:
+                        m.AddBoolOr([var.Not(), gate.Not()])
                     if slot + 1 <= last + 1:
                         along = self.edge.get((net, frozenset((node, (METAL, slot + 1, side)))))
                         if along is not None:
@@ -728,11 +734,12 @@ class Negotiator:
         edges = set(wire.edges) | {frozenset(pair) for pair in zip(path, path[1:])}
         nodes = tree | set(path)
         last = first + self.pin_length
+        pads = set(wire.contacts) | {(o.slot, o.row) for o in wire.diffusion}
         for node in halo:
             if node not in nodes:
                 continue
             riser = frozenset(((METAL, node[1], row), node))
-            if not first <= node[1] <= last or riser not in edges:
+            if not first <= node[1] <= last or riser not in edges or node[1:] in pads:
                 return False
             for other in ((METAL, node[1] - 1, node[2]), (METAL, node[1] + 1, node[2])):
                 if frozenset((node, other)) in edges:
@@ -854,10 +861,12 @@ def negotiate(cell_name, grid, terminals, pins, pin_length=2, margin=3, rounds=3
     return routing
 
 
-def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, hint=None):
+def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, hint=None, polish=4.0):
     """Route with the exact model: a routing, a proof that none exists, or a failure as undecided
 
-    A negotiated routing, even one with shared nodes, may be given as a hint for the search.
+    The model first looks for any routing within `work` units of deterministic work, and then
+    shortens the one it found within `polish` more. A negotiated routing, even one with shared
+    nodes, may be given as a hint for the first search.
     """
     order = prepare(grid, terminals, pins)
     model = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
@@ -867,23 +876,36 @@ def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, 
         if wire is not None:
             held = node[1:] in (wire.metal if node[0] == METAL else wire.poly)
             model.model.AddHint(var, held)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_deterministic_time = work
-    solver.parameters.linearization_level = 0
-    status = solver.Solve(model.model)
+    status, solver = solve(model, work, seed)
     if status == cp_model.INFEASIBLE:
         raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise RouteError(cell_name, order, f"undecided after {work:g} units of deterministic work")
     routing = model.solution(solver)
     routing.status = "exact"
+    if polish > 0:
+        model.model.ClearHints()
+        for var in [var for var in model.use.values()] + [var for var in model.edge.values()]:
+            model.model.AddHint(var, solver.Value(var))
+        model.objective()
+        status, solver = solve(model, polish, seed)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            routing = model.solution(solver)
+            routing.status = "exact"
     problems = check(routing)
     if problems:
         raise RouteError(cell_name, sorted({net for net, _ in problems}),
                          "grid check: " + "; ".join(text for _, text in problems[:4]))
     return routing
+
+
+def solve(model, work, seed):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_deterministic_time = work
+    solver.parameters.linearization_level = 0
+    return solver.Solve(model.model), solver
 
 
 def route(cell_name, grid, terminals, pins, pin_length=2, work=20.0, margin=3, rounds=30):
@@ -954,7 +976,8 @@ def check(routing):
             if other is None:
                 continue
             riser = frozenset(((METAL, slot, row), (METAL, slot, side))) in wire.edges
-            if other != net or not (first <= slot <= last and riser):
+            pad = (slot, side) in wire.contacts or any((o.slot, o.row) == (slot, side) for o in wire.diffusion)
+            if other != net or not (first <= slot <= last and riser) or pad:
                 problems.append((net, f"{other} on row {side} at slot {slot} is too close to pin {net}"))
 
     # GatPoly spacing within a slot

@@ -10,7 +10,7 @@ You need the IHP kit ihp-sg13g2 under `$PDK_ROOT`, and these commands on your PA
 - ngspice, magic, netgen and klayout
 - `signoff`, the sign-off command, which the project needs and does not ship
 
-The Python packages are gdstk, networkx and pytest, all served on PyPI. The Makefile installs them into its own virtual environment, so you do not install them yourself.
+The Python packages are gdstk, networkx, ortools (the CP-SAT solver that the cell router uses) and pytest, all served on PyPI. The Makefile installs them into its own virtual environment, so you do not install them yourself.
 
 ## Building and testing
 
@@ -21,7 +21,7 @@ make library
 make test
 ```
 
-`make library` creates the virtual environment in build/venv, installs the package in it, and runs `leakmux build`, which builds every cell listed in signoff/leakmux.toml. GDS goes to build/gds and LEF to lef/. To build only some cells, run `build/venv/bin/leakmux build lm_mux2_1`.
+`make library` creates the virtual environment in build/venv, installs the package in it, and runs `leakmux build`, which builds every cell listed in signoff/leakmux.toml, two at a time, and prints each cell's width, CPU time and peak memory. GDS goes to build/gds and LEF to build/lef. To build only some cells, run `build/venv/bin/leakmux build lm_mux2_1`.
 
 `make test` builds the library, runs pytest, runs the whole `signoff run signoff/leakmux.toml`, and then prints signoff/pending. It fails if pytest or `signoff` fails. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is a signed-off result. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
 
