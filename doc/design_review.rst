@@ -156,8 +156,8 @@ built to break the generator. Each finding below came with its failing case.
    * - 7
      - Placing the pin bars opened the slots after a pin, which moved the output contact of lm_mux2_1 and about doubled the output drain area (output PMOS drain area 0.80 um2 against 0.38 um2 in sg13g2_inv_1 in the netlist from signoff extract at the time of the review, 0.74 um2 in the current build).
      - low
-     - Not fixed yet. It costs intrinsic delay and energy, not drive; the row library:generator:pin_room of signoff/pending holds it.
-     - Not covered yet.
+     - Fixed by the revised generator: pins sit on runs that the router reserves, so no slot is opened after a pin, and the output of lm_mux2_1 is one island end again.
+     - The netlist that ``signoff extract`` writes for lm_mux2_1 in the run that built the current layout: output PMOS drain area 0.381 um2, NMOS 0.252 um2.
    * - 8
      - The built generator departs from the plan: it widens by slot pairs (the width is then rounded to sites), has no fingers option, routes over the rows, and the ``signoff`` pex check extracts no wire resistance, so the one-contact terminals are never measured for resistance.
      - low
