@@ -1,6 +1,6 @@
-"""Channel router tests"""
+"""Cell router tests"""
 
-import runpy
+import time
 from pathlib import Path
 
 import networkx as nx
@@ -11,7 +11,7 @@ from leakmux.layout import draw, place, route
 from leakmux.netlist import read_cdl
 
 CASES = Path(__file__).parent / "cases" / "route"
-POLY = route.POLY
+METAL, POLY = route.METAL, route.POLY
 
 
 @pytest.fixture(scope="module")
@@ -24,375 +24,358 @@ def geo(rules):
     return draw.geometry(rules)
 
 
-def make_grid(rules, geo, slots):
-    return route.Grid(slots, rules.tracks(), geo["band"], legal=rules.tracks())
+# hand-made grids on the rule table's rows
+def hand_grid(rules, geo, slots, poly, contacts=(), forced=None):
+    """A grid with GatPoly at the given (slot, level) nodes, joined to their neighbours"""
+    rows = rules.rows()
+    poly = set(poly)
+    edges = set()
+    for slot, level in poly:
+        for other in ((slot + 1, level), (slot, level + 1)):
+            if other in poly:
+                edges.add(frozenset(((slot, level), other)))
+    forced = forced or {}
+    forced_edges = {}
+    for pair in edges:
+        a, b = sorted(pair)
+        if a[0] == b[0] and forced.get(a) is not None and forced.get(a) == forced.get(b):
+            forced_edges[pair] = forced[a]
+    poly_y = {-1: geo["low_strap"], len(rows): geo["high_strap"]}
+    poly_y.update(enumerate(rows))
+    strap = rules.Gat.a / 2
+    pad = rules.Cnt.a / 2 + rules.Cnt.d
+    return route.Grid(slots, rows, geo["band"], poly, edges, set(contacts), dict(forced), forced_edges,
+                      poly_y, close=round(rules.Gat.a + rules.Gat.b, 4),
+                      padded_close=round(pad + strap + rules.Gat.b, 4), legal=rules.rows())
 
 
-def diff(net, *nodes):
-    return route.Terminal(net, tuple(nodes), "diff")
+def diff(rules, net, slot, row):
+    """A diffusion terminal with one contact, on its row"""
+    return route.Terminal(net, "diff", (route.Contact(slot, row, rules.rows()[row]),), f"{net}@{slot}")
 
 
-def gate(net, slot):
-    return route.Terminal(net, ((slot, POLY),), "gate")
+def gate(net, slot, levels, name):
+    chain = tuple((slot, level) for level in levels)
+    return route.Terminal(net, "gate", (chain[-1],), name, chain)
 
 
-# checks that every correct routing passes
-def rail_nodes(routing):
-    grid = routing.grid
-    return {(slot, grid.n_track if row == "N" else grid.p_track): net
-            for (row, slot), net in routing.rails.items()}
+def line(layer, nodes):
+    """Edges along a path of (slot, level) nodes on one layer"""
+    return {frozenset(((layer,) + a, (layer,) + b)) for a, b in zip(nodes, nodes[1:])}
 
 
-def shared_nodes(routing):
-    """Nodes that two or more nets hold, rail contacts included"""
-    users = {}
-    for node, net in rail_nodes(routing).items():
-        users.setdefault(node, set()).add(net)
-    for net, wire in routing.nets.items():
-        for node in wire.nodes:
-            users.setdefault(node, set()).add(net)
-    return {node: nets for node, nets in users.items() if len(nets) > 1}
+def problems_of(routing):
+    problems = route.check(routing)
+    for net, text in problems:
+        print(f"  {net}: {text}")
+    return problems
 
 
-def disconnected(routing, terminals):
-    """Nets with a terminal that is missing or not in one piece with the others"""
-    by_net = {}
-    for terminal in terminals:
-        by_net.setdefault(terminal.net, []).append(terminal)
-    bad = set()
-    for net, items in by_net.items():
-        wire = routing.nets.get(net)
-        if wire is None:
-            bad.add(net)
-            continue
-        graph = nx.Graph()
-        graph.add_nodes_from(wire.nodes)
-        graph.add_edges_from(tuple(edge) for edge in wire.edges)
-        chosen = []
-        for terminal in items:
-            if terminal.kind == "gate":
-                hits = [node for node in terminal.nodes if node in wire.nodes]
-            else:
-                hits = [node for node in terminal.nodes if node in wire.diffusion]
-            if not hits:
-                bad.add(net)
-                break
-            chosen.append(hits[0])
-        else:
-            if not all(nx.has_path(graph, chosen[0], node) for node in chosen[1:]):
-                bad.add(net)
-    return sorted(bad)
+# the grid check on planted faults
+def checked_routing(rules, geo):
+    """Gate net g from its line in slot 1 through a pad to a pin run, gate net k in slot 3, diffusion net d on row 0"""
+    band = geo["band"]
+    g_line = [(1, level) for level in range(3)]
+    k_line = [(3, level) for level in range(3)]
+    forced = {node: "g" for node in g_line} | {node: "k" for node in k_line}
+    poly = {(slot, level) for slot in (1, 3) for level in range(len(rules.rows()))}
+    grid = hand_grid(rules, geo, 5, poly, {(1, band), (3, band)}, forced)
+
+    run = [(slot, band) for slot in range(1, 4)]
+    g = route.NetRoute("g", metal=set(run), poly=set(g_line) | {(1, band)}, contacts={(1, band)},
+                       pin=(band, 1, 3))
+    g.edges = line(POLY, g_line + [(1, band)]) | line(METAL, run)
+    g.edges.add(frozenset(((POLY, 1, band), (METAL, 1, band))))
+    k = route.NetRoute("k", poly=set(k_line), edges=line(POLY, k_line))
+    row = [(slot, 0) for slot in range(5)]
+    left, right = diff(rules, "d", 0, 0), diff(rules, "d", 4, 0)
+    d = route.NetRoute("d", metal=set(row), edges=line(METAL, row), diffusion={left.nodes[0], right.nodes[0]})
+
+    terminals = [gate("g", 1, range(3), "MN0"), gate("k", 3, range(3), "MN1"), left, right]
+    blocks = {(slot, side) for side in (band - 1, band + 1) for slot in range(5)}
+    return route.Routing(grid, {"g": g, "k": k, "d": d}, terminals, ("g",), {"g": blocks})
 
 
-def off_grid(routing):
-    """Edges that are not grid edges or whose ends are not the net's own nodes"""
-    grid = routing.grid
-    bad = []
-    for net, wire in routing.nets.items():
-        for edge in wire.edges:
-            a, b = tuple(edge)
-            neighbours = {other for other, _, _ in grid.neighbours(a)}
-            if b not in neighbours or a not in wire.nodes or b not in wire.nodes:
-                bad.append((net, a, b))
-    return bad
+def plant_net(routing, net, metal=(), poly=()):
+    routing.nets[net] = route.NetRoute(net, metal=set(metal), poly=set(poly))
+    for slot, level in poly:
+        routing.terminals.append(route.Terminal(net, "gate", ((slot, level),), f"M{net}"))
 
 
-def check_routing(routing, terminals, pins=()):
-    assert shared_nodes(routing) == {}
-    assert disconnected(routing, terminals) == []
-    assert off_grid(routing) == []
-    for net in pins:
-        track, first, last = routing.nets[net].pin
-        assert {(slot, track) for slot in range(first, last + 1)} <= routing.nets[net].nodes
+def share_node(routing):
+    routing.nets["d"].metal.add((2, 3))
 
 
-# crossings between two nets
-def poly_cover(placement, routing, net):
-    """(slot, track) places under the net's GatPoly: its gate lines and its band straps"""
-    grid = routing.grid
-    top = len(grid.tracks) - 1
-    cover = set()
-    for (row, slot), device in placement.gates.items():
-        if device.gate != net:
-            continue
-        low, high = (0, grid.band) if row == "N" else (grid.band, top)
-        cover |= {(slot, track) for track in range(low, high + 1)}
-    wire = routing.nets.get(net)
-    if wire:
-        cover |= {(slot, grid.band) for slot, level in wire.nodes if level == POLY}
-    return cover
+def split_net(routing):
+    routing.nets["d"].edges.discard(frozenset(((METAL, 2, 0), (METAL, 3, 0))))
 
 
-def crossings(placement, routing, a, b):
-    """Places where one net's Metal1 passes over the other's GatPoly"""
-    found = []
-    for upper, lower in ((a, b), (b, a)):
-        metal = {node for node in routing.nets[upper].nodes if node[1] != POLY}
-        found += [(upper, lower, node) for node in sorted(metal & poly_cover(placement, routing, lower))]
-    return found
+def jump_edge(routing):
+    routing.nets["d"].edges.add(frozenset(((METAL, 0, 0), (METAL, 2, 0))))
 
 
-def row_ends(placement, routing):
-    """Slots where each net reaches the NMOS row (bottom) and the PMOS row (top)"""
-    grid = routing.grid
-    ends = {}
-    for (row, slot), device in placement.gates.items():
-        ends.setdefault(device.gate, ({}, {}))
-        ends[device.gate][0 if row == "N" else 1][slot] = True
-    for net, wire in routing.nets.items():
-        for slot, track in wire.diffusion:
-            ends.setdefault(net, ({}, {}))
-            ends[net][0 if track == grid.n_track else 1][slot] = True
-    return {net: (set(bottom), set(top)) for net, (bottom, top) in ends.items()}
+def drop_gate_line(routing):
+    wire = routing.nets["g"]
+    wire.poly.discard((1, 0))
+    wire.edges.discard(frozenset(((POLY, 1, 0), (POLY, 1, 1))))
 
 
-def must_cross(placement, routing):
-    """Net pairs whose row ends interleave: a bottom-to-top path of each must meet the other's"""
-    ends = row_ends(placement, routing)
-    pairs = []
-    nets = sorted(ends)
-    for k, a in enumerate(nets):
-        for b in nets[k + 1:]:
-            (a_bottom, a_top), (b_bottom, b_top) = ends[a], ends[b]
-            if any((x < y) != (u < v) and x != y and u != v
-                   for x in a_bottom for y in b_bottom for u in a_top for v in b_top):
-                pairs.append((a, b))
-    return pairs
+def poly_beside_pad(routing):
+    plant_net(routing, "h", poly=[(1, 4)])
 
 
-# the checks themselves
-def test_shared_node_is_flagged(rules, geo):
-    grid = make_grid(rules, geo, 3)
-    a = route.NetRoute("a", {(0, 1), (1, 1)}, {frozenset(((0, 1), (1, 1)))}, set(), {(0, 1)})
-    b = route.NetRoute("b", {(1, 1), (2, 1)}, {frozenset(((1, 1), (2, 1)))}, set(), {(2, 1)})
-    routing = route.Routing(grid, {"a": a, "b": b}, {})
-    assert shared_nodes(routing) == {(1, 1): {"a", "b"}}
+def metal_beside_pin(routing):
+    plant_net(routing, "e", metal=[(2, 4)])
 
 
-def test_rail_contact_taken_by_a_net_is_flagged(rules, geo):
-    grid = make_grid(rules, geo, 3)
-    a = route.NetRoute("a", {(0, 0), (1, 0)}, {frozenset(((0, 0), (1, 0)))}, set(), {(0, 0)})
-    routing = route.Routing(grid, {"a": a}, {("N", 1): "VSS"})
-    assert shared_nodes(routing) == {(1, 0): {"a", "VSS"}}
+def drop_contact(routing):
+    wire = routing.nets["d"]
+    wire.diffusion = {option for option in wire.diffusion if option.slot != 4}
 
 
-def test_disconnected_net_is_flagged(rules, geo):
-    grid = make_grid(rules, geo, 4)
-    terminals = [diff("a", (0, 0)), diff("a", (3, 0))]
-    broken = route.NetRoute("a", {(0, 0), (1, 0), (3, 0)}, {frozenset(((0, 0), (1, 0)))}, set(),
-                            {(0, 0), (3, 0)})
-    assert disconnected(route.Routing(grid, {"a": broken}, {}), terminals) == ["a"]
-    missing = route.NetRoute("a", {(0, 0), (1, 0)}, {frozenset(((0, 0), (1, 0)))}, set(), {(0, 0)})
-    assert disconnected(route.Routing(grid, {"a": missing}, {}), terminals) == ["a"]
-    whole = route.NetRoute("a", {(s, 0) for s in range(4)},
-                           {frozenset(((s, 0), (s + 1, 0))) for s in range(3)}, set(), {(0, 0), (3, 0)})
-    assert disconnected(route.Routing(grid, {"a": whole}, {}), terminals) == []
+FAULTS = [
+    pytest.param(share_node, "g", ["g and d share ('m', 2, 3)"], id="two-nets-on-a-node"),
+    pytest.param(split_net, "d", ["d is not in one piece"], id="disconnected-net"),
+    pytest.param(jump_edge, "d", ["d has an edge", "that is not a grid edge"], id="edge-off-the-grid"),
+    pytest.param(drop_gate_line, "g", ["gate line of g at (1, 0) is not held by it"], id="gate-line-not-held"),
+    pytest.param(poly_beside_pad, "g", ["GatPoly of g and h at slot 1 levels 3, 4 are 0.34 um apart"],
+                 id="poly-beside-a-pad"),
+    pytest.param(metal_beside_pin, "g", ["e on row 4 at slot 2 is too close to pin g"], id="metal-beside-a-pin"),
+    pytest.param(drop_contact, "d", ["d leaves a diffusion terminal at slot 4 uncontacted"],
+                 id="uncontacted-diffusion"),
+]
 
 
-def test_edge_off_the_grid_is_flagged(rules, geo):
-    grid = make_grid(rules, geo, 4)
-    jump = route.NetRoute("a", {(0, 0), (2, 0)}, {frozenset(((0, 0), (2, 0)))}, set(), {(0, 0), (2, 0)})
-    bad = off_grid(route.Routing(grid, {"a": jump}, {}))
-    assert len(bad) == 1 and set(bad[0][1:]) == {(0, 0), (2, 0)}
+def test_hand_routing_passes_the_check(rules, geo):
+    routing = checked_routing(rules, geo)
+    assert problems_of(routing) == []
+    print("hand routing: no problems")
+
+
+@pytest.mark.parametrize("plant, net, words", FAULTS)
+def test_planted_fault_is_flagged(rules, geo, plant, net, words):
+    routing = checked_routing(rules, geo)
+    assert route.check(routing) == []
+    plant(routing)
+    print(f"{plant.__name__}:")
+    problems = problems_of(routing)
+    assert any(owner == net and all(word in text for word in words) for owner, text in problems)
+
+
+# the same plants beside a plain line or two rows from a pin pass
+def poly_beside_plain_line(routing):
+    plant_net(routing, "h", poly=[(3, 3)])
+
+
+def metal_two_rows_from_pin(routing):
+    plant_net(routing, "e", metal=[(2, 5)])
+
+
+@pytest.mark.parametrize("plant", [poly_beside_plain_line, metal_two_rows_from_pin])
+def test_plant_clear_of_pads_and_pins_passes(rules, geo, plant):
+    routing = checked_routing(rules, geo)
+    plant(routing)
+    print(f"{plant.__name__}:")
+    assert problems_of(routing) == []
 
 
 # small channels with known answers
-def test_two_terminals_on_one_track_take_the_straight_run(rules, geo):
-    grid = make_grid(rules, geo, 7)
-    terminals = [diff("a", (1, grid.n_track)), diff("a", (5, grid.n_track))]
-    routing = route.route("lm_case", grid, terminals, [], {})
+def exact(cell, grid, terminals):
+    return route.decide(cell, grid, terminals, [], work=2)
+
+
+def negotiated(cell, grid, terminals):
+    return route.negotiate(cell, grid, terminals, [])
+
+
+ROUTERS = [pytest.param(exact, id="decide"), pytest.param(negotiated, id="negotiate")]
+
+
+@pytest.mark.parametrize("router", ROUTERS)
+def test_two_terminals_on_one_row_take_the_straight_run(rules, geo, router):
+    band = geo["band"]
+    poly = {(slot, level) for slot in range(1, 7, 2) for level in range(len(rules.rows()))}
+    grid = hand_grid(rules, geo, 7, poly, {(slot, band) for slot in range(1, 7, 2)})
+    terminals = [diff(rules, "a", 1, 0), diff(rules, "a", 5, 0)]
+    started = time.process_time()
+    routing = router("lm_case", grid, terminals)
+    print(f"{router.__name__}: {routing.status} in {time.process_time() - started:.1f} CPU-s")
+    assert problems_of(routing) == []
     wire = routing.nets["a"]
-    assert wire.nodes == {(slot, grid.n_track) for slot in range(1, 6)}
-    assert wire.edges == {frozenset(((slot, 0), (slot + 1, 0))) for slot in range(1, 5)}
-    assert wire.diffusion == {(1, 0), (5, 0)}
-    assert wire.contacts == set()
-    check_routing(routing, terminals)
+    run = [(slot, 0) for slot in range(1, 6)]
+    assert wire.metal == set(run)
+    assert wire.edges == line(METAL, run)
+    assert wire.poly == set() and wire.contacts == set()
+    assert {(option.slot, option.row) for option in wire.diffusion} == {(1, 0), (5, 0)}
 
 
-def test_nets_in_separate_slots_share_nothing(rules, geo):
-    grid = make_grid(rules, geo, 5)
-    top = grid.p_track
-    terminals = [diff("a", (1, 0)), diff("a", (1, top)), diff("b", (3, 0)), diff("b", (3, top))]
-    routing = route.route("lm_case", grid, terminals, [], {})
-    assert routing.nets["a"].nodes == {(1, track) for track in range(top + 1)}
-    assert routing.nets["b"].nodes == {(3, track) for track in range(top + 1)}
-    assert not routing.nets["a"].nodes & routing.nets["b"].nodes
-    check_routing(routing, terminals)
-
-
-def test_gate_net_crosses_a_column_in_poly(rules, geo):
-    # a reaches both sides of b's N-to-P column only under it, in GatPoly
-    grid = make_grid(rules, geo, 3)
-    terminals = [gate("a", 0), gate("a", 2), diff("b", (1, 0)), diff("b", (1, grid.p_track))]
-    routing = route.route("lm_case", grid, terminals, [], {})
-    check_routing(routing, terminals)
+@pytest.mark.parametrize("router", ROUTERS)
+def test_gate_net_crosses_a_column_in_poly(rules, geo, router):
+    # a's gates in slots 1 and 3 meet only under b's column in slot 2
+    lines = [(slot, level) for slot in (1, 3) for level in range(3)]
+    poly = set(lines) | {(slot, 2) for slot in range(5)}
+    grid = hand_grid(rules, geo, 5, poly, forced={node: "a" for node in lines})
+    top = len(rules.rows()) - 1
+    terminals = [gate("a", 1, range(3), "MN0"), gate("a", 3, range(3), "MN1"),
+                 diff(rules, "b", 2, 0), diff(rules, "b", 2, top)]
+    started = time.process_time()
+    routing = router("lm_case", grid, terminals)
+    print(f"{router.__name__}: {routing.status} in {time.process_time() - started:.1f} CPU-s")
+    assert problems_of(routing) == []
     a, b = routing.nets["a"], routing.nets["b"]
-    straps = [edge for edge in a.edges if all(node[1] == POLY for node in edge)]
-    assert straps
-    assert (1, POLY) in a.nodes
-    under = [slot for slot, level in a.nodes if level == POLY and (slot, grid.band) in b.nodes]
-    assert under, "no GatPoly of a lies under b's Metal1 on the band track"
-
-
-# the mux2 select crossing
-@pytest.fixture(scope="module")
-def mux2(rules, geo):
-    cell = read_cdl(ROOT / "cells" / "lm_mux2_1.cdl")
-    call = runpy.run_path(str(ROOT / "cells" / "lm_mux2_1.py"))["CALL"]
-    placement = place.from_sticks(cell, call["order"])
-    grid, terminals, rails, pins = draw.terminals(cell, placement, geo)
-    routing = route.route(cell.name, grid, terminals, pins, rails, call.get("nets"))
-    return cell, placement, terminals, pins, routing
-
-
-def test_mux2_routes_with_select_and_inverse_connected(mux2):
-    cell, placement, terminals, pins, routing = mux2
-    assert set(routing.nets) == {"A0", "A1", "S", "X", "mid", "sb"}
-    check_routing(routing, terminals, pins)
-    for net in ("S", "sb"):
-        slots = {slot for (row, slot), device in placement.gates.items() if device.gate == net}
-        assert {(slot, POLY) for slot in slots} <= routing.nets[net].nodes
-        print(f"{net}: gates at slots {sorted(slots)}, {len(routing.nets[net].nodes)} nodes")
-
-
-def test_mux2_select_crossing(mux2):
-    cell, placement, terminals, pins, routing = mux2
-    pairs = must_cross(placement, routing)
-    print("interleaved pairs:", pairs)
-
-    # sb's gates lie on both sides of S's gate and of mid's N-to-P connection
-    assert ("S", "sb") in pairs
-    assert ("mid", "sb") in pairs
-
-    # every such pair meets only as Metal1 over GatPoly
-    for a, b in pairs:
-        found = crossings(placement, routing, a, b)
-        print(f"{a} x {b}:", found)
-        assert found, f"{a} and {b} must cross but neither passes over the other's GatPoly"
-
-
-# a cross-coupled pair
-@pytest.fixture(scope="module")
-def latch():
-    return read_cdl(CASES / "lm_latch_core.cdl")
-
-
-def test_cross_coupled_pair_is_laid_out(rules, geo, latch):
-    layout = draw.generate(rules, latch)
-    assert layout.name == "lm_latch_core"
-    assert layout.width > 0
-    assert {"q", "qb"} <= set(layout.pins)
-    placed = {device.name for device in layout.placement.gates.values()}
-    assert placed == {"MN1", "MN2", "MP1", "MP2"}
-    grid, terminals, rails, pins = draw.terminals(latch, layout.placement, geo)
-    check_routing(layout.routing, terminals, pins)
-    for net in ("q", "qb"):
-        assert net in layout.routing.nets
-    for a, b in must_cross(layout.placement, layout.routing):
-        assert crossings(layout.placement, layout.routing, a, b)
-
-
-def test_cross_coupled_pair_routes_at_grid_level(geo, latch):
-    placement = place.candidates(latch)[0]
-    grid, terminals, rails, pins = draw.terminals(latch, placement, geo)
-    routing = route.route(latch.name, grid, terminals, pins, rails)
-    check_routing(routing, terminals, pins)
-    assert disconnected(routing, terminals) == []
-    assert set(routing.nets) == {"q", "qb"}
-
-
-def latch_with_reversed_outputs(rules, geo):
-    """N row MN1:qb MN2:q, P row MP2:q MP1:qb, so q and qb reach the rows in opposite order"""
-    grid = make_grid(rules, geo, 7)
-    top = grid.p_track
-    terminals = [gate("qb", 1), gate("q", 3), gate("qb", 5),
-                 diff("q", (0, 0)), diff("qb", (4, 0)), diff("qb", (2, top)), diff("q", (6, top))]
-    rails = {("N", 2): "VSS", ("P", 4): "VDD"}
-    return grid, terminals, rails
-
-
-def test_cross_coupled_pair_with_reversed_outputs_has_a_poly_crossing(rules, geo):
-    grid, terminals, rails = latch_with_reversed_outputs(rules, geo)
-
-    # show that an answer exists: qb passes over q's gate, q runs under it in GatPoly
-    q_nodes = [(0, 0), (0, 1), (1, 1), (2, 1), (2, 2), (2, POLY), (3, POLY), (4, POLY), (4, 2),
-               (4, 3), (4, 4), (5, 4), (6, 4), (6, 5)]
-    qb_nodes = [(4, 0), (4, 1), (3, 1), (3, 2), (3, 3), (2, 3), (2, 4), (2, 5)]
-    qb_left = [(1, POLY), (1, 2), (1, 3), (2, 3)]
-    qb_right = [(5, POLY), (5, 2), (5, 1), (4, 1)]
-
-    def wire(net, paths, diffusion):
-        nodes = {node for path in paths for node in path}
-        edges = {frozenset(pair) for path in paths for pair in zip(path, path[1:])}
-        return route.NetRoute(net, nodes, edges, set(), diffusion)
-
-    answer = route.Routing(grid, {
-        "q": wire("q", [q_nodes], {(0, 0), (6, 5)}),
-        "qb": wire("qb", [qb_nodes, qb_left, qb_right], {(4, 0), (2, 5)}),
-    }, rails)
-    check_routing(answer, terminals)
-
-    # the router must find one too
-    routing = route.route("lm_latch_core", grid, terminals, [], rails)
-    check_routing(routing, terminals)
-
-
-# trunks on illegal tracks
-@pytest.mark.parametrize("y", [0.42, 3.36, 1.0])
-def test_trunk_off_the_legal_tracks_is_refused(rules, geo, y):
-    legal = rules.tracks()
-    assert all(abs(y - track) > 1e-6 for track in legal)
-    with pytest.raises(route.RouteError) as caught:
-        route.Grid(4, tuple(sorted((y,) + tuple(legal))), geo["band"], legal=legal)
-    assert f"y = {y}" in str(caught.value)
-    print(caught.value)
-
-
-def test_legal_tracks_are_accepted(rules, geo):
-    legal = rules.tracks()
-    assert len(legal) == 6 and min(legal) == pytest.approx(0.84) and max(legal) == pytest.approx(2.94)
-    grid = route.Grid(4, tuple(legal), geo["band"], legal=legal)
-    assert grid.tracks == tuple(legal)
-    assert grid.p_track == len(legal) - 1
+    print(f"a: GatPoly {sorted(a.poly)}; b: Metal1 {sorted(b.metal)}")
+    assert b.metal == {(2, row) for row in range(top + 1)}
+    assert a.metal == set() and a.contacts == set()
+    assert a.poly == set(lines) | {(2, 2)}
+    assert {frozenset(((POLY, 1, 2), (POLY, 2, 2))), frozenset(((POLY, 2, 2), (POLY, 3, 2)))} <= a.edges
 
 
 # channel capacity
-def reversed_channel(rules, geo, nets, slots):
-    """Net k from the NMOS row at slot k to the PMOS row at the mirrored slot"""
-    grid = make_grid(rules, geo, slots)
+def crossing_channel(rules, geo, nets, slots):
+    """Net k from row 0 at slot k to the top row at the mirrored slot, with one GatPoly row on the band"""
+    band = geo["band"]
+    top = len(rules.rows()) - 1
+    strip = {(slot, band) for slot in range(slots)}
+    grid = hand_grid(rules, geo, slots, strip, strip)
     terminals = []
     for k in range(nets):
-        terminals.append(diff(f"n{k}", (k, grid.n_track)))
-        terminals.append(diff(f"n{k}", (slots - 1 - k, grid.p_track)))
+        terminals += [diff(rules, f"n{k}", k, 0), diff(rules, f"n{k}", slots - 1 - k, top)]
     return grid, terminals
 
 
-def test_overfull_channel_fails_naming_cell_and_nets(rules, geo):
-    # three mutually crossing nets in three slots have no answer: one GatPoly line, no spare column
-    grid, terminals = reversed_channel(rules, geo, 3, 3)
+def test_overfull_channel_is_proved_unroutable(rules, geo):
+    # three mutually crossing nets in three slots: one GatPoly row carries only one crossing
+    grid, terminals = crossing_channel(rules, geo, 3, 3)
     with pytest.raises(route.RouteError) as caught:
-        route.route("lm_overfull", grid, terminals, [], {})
+        route.decide("lm_overfull", grid, terminals, [], work=2)
     error = caught.value
     print(error)
-    assert "lm_overfull" in str(error)
-    assert error.nets
-    assert set(error.nets) <= {"n0", "n1", "n2"}
-    for net in error.nets:
-        assert net in str(error)
+    assert str(error).startswith("lm_overfull: ")
+    assert error.nets == ["n0", "n1", "n2"]
+    assert "nets n0, n1, n2" in str(error)
+    assert "proves that no routing exists" in str(error)
 
 
-def test_two_nets_crossing_in_two_slots_fail(rules, geo):
-    grid, terminals = reversed_channel(rules, geo, 2, 2)
+def test_one_net_fewer_routes(rules, geo):
+    grid, terminals = crossing_channel(rules, geo, 2, 3)
+    routing = route.decide("lm_overfull", grid, terminals, [], work=2)
+    assert problems_of(routing) == []
+    n0, n1 = routing.nets["n0"], routing.nets["n1"]
+    print(f"n0: Metal1 {sorted(n0.metal)}, GatPoly {sorted(n0.poly)}; n1: Metal1 {sorted(n1.metal)}")
+
+    # n1 holds its column, and n0 passes under it in GatPoly
+    band = geo["band"]
+    assert n1.metal == {(1, row) for row in range(len(rules.rows()))}
+    assert (1, band) in n0.poly
+
+
+def test_one_net_fewer_negotiates(rules, geo):
+    grid, terminals = crossing_channel(rules, geo, 2, 3)
+    routing = route.negotiate("lm_overfull", grid, terminals, [])
+    assert problems_of(routing) == []
+
+
+# Metal1 rows
+@pytest.mark.parametrize("y", [0.42, 3.36, 1.0])
+def test_row_off_the_rule_table_is_refused(rules, geo, y):
+    legal = rules.rows()
+    assert all(abs(y - row) > 1e-6 for row in legal)
     with pytest.raises(route.RouteError) as caught:
-        route.route("lm_overfull", grid, terminals, [], {})
-    assert "lm_overfull" in str(caught.value) and caught.value.nets
+        route.Grid(4, tuple(sorted(legal + (y,))), geo["band"], set(), set(), set(), legal=legal)
+    print(caught.value)
+    assert f"no Metal1 row at y = {y:g}" in str(caught.value)
 
 
-def test_channel_one_net_inside_the_limit_routes(rules, geo):
-    grid, terminals = reversed_channel(rules, geo, 2, 3)
-    routing = route.route("lm_overfull", grid, terminals, [], {})
-    check_routing(routing, terminals)
-    assert set(routing.nets) == {"n0", "n1"}
+def test_rule_table_rows_are_accepted(rules, geo):
+    legal = rules.rows()
+    print("rows:", legal)
+    assert len(legal) == 8
+    assert legal[0] == pytest.approx(0.80) and legal[-1] == pytest.approx(3.18)
+    assert all(b - a == pytest.approx(0.34) for a, b in zip(legal, legal[1:]))
+    low, high = rules.gate_contact_band()
+    assert geo["band"] == 3 and low <= legal[3] <= high
+    grid = route.Grid(4, legal, geo["band"], set(), set(), set(), legal=legal)
+    assert grid.rows == legal and grid.top == 7
+
+
+# real cells
+def route_candidates(rules, geo, cell, work, polish):
+    """The exact model on each candidate placement in turn, then negotiation where it routes none"""
+    started = time.process_time()
+
+    def exact(grid, terminals, pins):
+        return route.decide(cell.name, grid, terminals, pins, work=work, polish=polish)
+
+    def negotiated(grid, terminals, pins):
+        return route.negotiate(cell.name, grid, terminals, pins)
+
+    placements = place.candidates(cell)
+    for router in (exact, negotiated):
+        for number, placement in enumerate(placements):
+            grid, terminals, pins = draw.grid_of(rules, cell, placement, geo)
+            try:
+                routing = router(grid, terminals, pins)
+            except route.RouteError as error:
+                print(f"  candidate {number}, {placement.slots} slots: {error} "
+                      f"({time.process_time() - started:.1f} CPU-s)")
+                continue
+            print(f"  candidate {number}, {placement.slots} slots: {routing.status} "
+                  f"({time.process_time() - started:.1f} CPU-s)")
+            return placement, routing
+    pytest.fail(f"{cell.name}: no candidate placement routes")
+
+
+def connected(routing, net):
+    """True where every terminal of the net lies in one piece of its wire"""
+    wire = routing.nets[net]
+    graph = nx.Graph()
+    graph.add_nodes_from({(METAL,) + node for node in wire.metal} | {(POLY,) + node for node in wire.poly})
+    graph.add_edges_from(tuple(pair) for pair in wire.edges)
+    ends = []
+    for terminal in routing.terminals:
+        if terminal.net != net:
+            continue
+        if terminal.kind == "gate":
+            ends.append((POLY,) + terminal.nodes[0])
+        else:
+            chosen = [option for option in terminal.nodes if option in wire.diffusion]
+            if not chosen:
+                return False
+            ends.append((METAL, chosen[0].slot, chosen[0].row))
+    return all(end in graph for end in ends) and all(nx.has_path(graph, ends[0], end) for end in ends[1:])
+
+
+def interleaved(placement, a, b):
+    """True where the gates of a and b come in one order in the N row and the other in the P row"""
+    slots = {(row, net): [slot for (where, slot), device in placement.gates.items()
+                          if where == row and device.gate == net] for row in place.ROWS for net in (a, b)}
+    return any((n_a < n_b) != (p_a < p_b) for n_a in slots["N", a] for n_b in slots["N", b]
+               for p_a in slots["P", a] for p_b in slots["P", b] if n_a != n_b and p_a != p_b)
+
+
+def test_mux2_candidate_routes_with_select_crossing(rules, geo):
+    cell = place.expand(read_cdl(ROOT / "cells" / "lm_mux2_1.cdl"))
+    placement, routing = route_candidates(rules, geo, cell, work=5, polish=0.5)
+    print(f"lm_mux2_1: N {' '.join(placement.order['N'])}, P {' '.join(placement.order['P'])}, {routing.status}")
+    assert problems_of(routing) == []
+    assert set(routing.nets) == {"A0", "A1", "S", "X", "mid", "sb", "VDD", "VSS"}
+
+    # S and sb swap order between the rows, so each in one piece means one passes the other
+    assert interleaved(placement, "S", "sb")
+    assert connected(routing, "S") and connected(routing, "sb")
+    s, sb = routing.nets["S"], routing.nets["sb"]
+    crossings = (s.metal & sb.poly) | (sb.metal & s.poly)
+    print("S / sb crossings:", sorted(crossings))
+    assert crossings
+
+
+def test_cross_coupled_pair_routes(rules, geo):
+    cell = place.expand(read_cdl(CASES / "lm_latch_core.cdl"))
+    placement, routing = route_candidates(rules, geo, cell, work=2, polish=0.5)
+    assert problems_of(routing) == []
+    assert {"q", "qb"} <= set(routing.nets)
+    assert connected(routing, "q") and connected(routing, "qb")
+    assert {net for net, wire in routing.nets.items() if wire.pin} == {"q", "qb"}
 
 
 # stick orders that the placer refuses
@@ -408,6 +391,7 @@ def mux2_cell():
 def test_mux2_sticks_place(mux2_cell):
     placement = place.from_sticks(mux2_cell, {"N": MUX2_N, "P": MUX2_P})
     names = {device.name for device in placement.gates.values()}
+    print("placed:", placement.order)
     assert names == {device.name for device in mux2_cell.devices}
     assert all(slot % 2 == 1 for _, slot in placement.gates)
 

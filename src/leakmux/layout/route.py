@@ -19,6 +19,9 @@ class RouteError(RuntimeError):
     def __init__(self, cell, nets, reason=""):
         self.cell = cell
         self.nets = sorted(nets)
+        if not self.nets:
+            super().__init__(f"{cell}: {reason}")
+            return
         text = f"{cell}: cannot route nets {', '.join(self.nets)}"
         super().__init__(text + (f" ({reason})" if reason else ""))
 
@@ -416,7 +419,11 @@ class Model:
                 if terminal.net != net:
                     continue
                 if terminal.kind == "gate":
-                    hubs.append((POLY,) + terminal.nodes[0])
+                    node = (POLY,) + terminal.nodes[0]
+                    if (net, node) not in self.use:
+                        raise RouteError(self.cell, [net], f"gate terminal {node} lies outside the net's grid")
+                    m.Add(self.use[net, node] == 1)
+                    hubs.append(node)
                     continue
                 hub = ("diff", index)
                 hubs.append(hub)
@@ -547,6 +554,11 @@ class Negotiator:
         self.pin_length = pin_length
         self.order = order
         self.forced = {(POLY,) + node: net for node, net in grid.forced.items()}
+        # a diffusion terminal with one place to be contacted holds it from the start
+        for terminal in terminals:
+            if terminal.kind == "diff" and len(terminal.nodes) == 1:
+                option = terminal.nodes[0]
+                self.forced.setdefault((METAL, option.slot, option.row), terminal.net)
         self.adjacent = {}
         for pair in list(grid.metal_edges()) + list(grid.all_poly_edges()) + \
                 [frozenset(((METAL, s, r), (POLY, s, r))) for s, r in grid.contacts]:
