@@ -5,4 +5,6 @@ CALL = {
         "P": "sb MP0:S VDD MP3:A1 p1 MP4:sb mid MP2:S p0 MP1:A0 VDD MP5:mid X",
     },
     "split": False,
+    "work": 40,
+    "spread": 60,
 }

@@ -181,7 +181,7 @@ def test_plant_clear_of_pads_and_pins_passes(rules, geo, plant):
 
 # small channels with known answers
 def exact(cell, grid, terminals):
-    return route.decide(cell, grid, terminals, [], work=2)
+    return route.decide(cell, grid, terminals, [], work=2)[-1]
 
 
 def negotiated(cell, grid, terminals):
@@ -258,7 +258,7 @@ def test_overfull_channel_is_proved_unroutable(rules, geo):
 
 def test_one_net_fewer_routes(rules, geo):
     grid, terminals = crossing_channel(rules, geo, 2, 3)
-    routing = route.decide("lm_overfull", grid, terminals, [], work=2)
+    routing = route.decide("lm_overfull", grid, terminals, [], work=2)[-1]
     assert problems_of(routing) == []
     n0, n1 = routing.nets["n0"], routing.nets["n1"]
     print(f"n0: Metal1 {sorted(n0.metal)}, GatPoly {sorted(n0.poly)}; n1: Metal1 {sorted(n1.metal)}")
@@ -304,7 +304,7 @@ def route_candidates(rules, geo, cell, work, polish):
     started = time.process_time()
 
     def exact(grid, terminals, pins):
-        return route.decide(cell.name, grid, terminals, pins, work=work, polish=polish)
+        return route.decide(cell.name, grid, terminals, pins, work=work, polish=polish)[-1]
 
     def negotiated(grid, terminals, pins):
         return route.negotiate(cell.name, grid, terminals, pins)

@@ -42,7 +42,8 @@ def generator_call(cell, folder=None):
     return call
 
 
-CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "polish", "widen", "rounds", "split"}
+CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "polish", "spread", "widen",
+             "rounds", "split"}
 
 
 def layout_of(cell, rules, folder=None):

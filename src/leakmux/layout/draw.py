@@ -692,7 +692,7 @@ def diffusion(rules, placement, row, first, last, x, geo, contacts):
 
 
 def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pin_length=2,
-             probe=1.0, work=20.0, polish=4.0, widen=0, rounds=30, split=None, log=None):
+             probe=1.0, work=20.0, polish=4.0, spread=None, widen=0, rounds=30, split=None, log=None):
     """Place, route and draw a cell
 
     Each kept placement, in the placer's order, first goes to the exact model for `probe`
@@ -717,6 +717,22 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         log(f"{cell.name}: {placement.slots} slots, N {' '.join(placement.order['N'])}, "
             f"P {' '.join(placement.order['P'])}: {text} ({time.process_time() - started:.1f} CPU-s)")
 
+    def narrowest(placement, routings):
+        """The narrowest drawing of the routings, the first on a tie"""
+        best = None
+        for routing in routings:
+            try:
+                layout = assemble(rules, drawn, placement, routing, geo)
+            except LayoutError as error:
+                failures.append(error)
+                note(placement, str(error))
+                continue
+            if best is None or layout.width < best.width - 1e-9:
+                best = layout
+        if best is not None:
+            note(placement, f"{best.routing.status}, {best.width} um, narrowest of {len(routings)}")
+        return best
+
     for placement in tries:
         try:
             grid, terminals, pins = grid_of(rules, drawn, placement, geo)
@@ -724,35 +740,33 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
             failures.append(error)
             continue
         try:
-            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=probe, polish=polish)
+            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=probe, polish=polish,
+                                    spread=spread)
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))
             if "proves" in str(error):
                 continue
             try:
-                routing = route.negotiate(cell.name, grid, terminals, pins, pin_length, rounds=rounds)
+                routings = [route.negotiate(cell.name, grid, terminals, pins, pin_length, rounds=rounds)]
             except route.RouteError as error:
                 failures.append(error)
                 note(placement, str(error))
                 undecided.append((placement, grid, terminals, pins, getattr(error, "routes", None)))
                 continue
-        try:
-            layout = assemble(rules, drawn, placement, routing, geo)
-            note(placement, f"{routing.status}, {layout.width} um")
+        layout = narrowest(placement, routings)
+        if layout is not None:
             return layout
-        except LayoutError as error:
-            failures.append(error)
-            note(placement, str(error))
     for placement, grid, terminals, pins, hint in undecided:
         try:
-            routing = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, hint=hint,
-                                   polish=polish)
-            layout = assemble(rules, drawn, placement, routing, geo)
-            note(placement, f"{routing.status}, {layout.width} um")
-            return layout
-        except (route.RouteError, LayoutError) as error:
+            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, hint=hint,
+                                    polish=polish, spread=spread)
+        except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))
+            continue
+        layout = narrowest(placement, routings)
+        if layout is not None:
+            return layout
     last = failures[-1] if failures else "no placement"
     raise LayoutError(f"no layout after {len(failures)} tries; last: {last}")

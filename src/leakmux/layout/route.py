@@ -483,7 +483,9 @@ class Model:
                 if hub[0] in ("diff", "pin"):
                     m.Add(sum(parents) == 1)
 
-    def objective(self):
+    def objective(self, spread=None):
+        """Wire length, and slot pairs that side-by-side Metal1 pushes apart, at `spread` each"""
+        weight = COST["spread"] if spread is None else spread
         grid = self.grid
         m = self.model
         for (net, pair), var in self.edge.items():
@@ -499,7 +501,7 @@ class Model:
 
         # Metal1 of two pieces side by side on a row pushes the slots apart
         for slot in range(grid.slots - 1):
-            spread = m.NewBoolVar("")
+            apart = m.NewBoolVar("")
             for row in range(len(grid.rows)):
                 left = [var for _, var in self.users((METAL, slot, row))]
                 right = [var for _, var in self.users((METAL, slot + 1, row))]
@@ -507,11 +509,15 @@ class Model:
                     continue
                 pair = frozenset(((METAL, slot, row), (METAL, slot + 1, row)))
                 joined = [var for (net, edge), var in self.edge.items() if edge == pair]
-                m.Add(spread >= sum(left) + sum(right) - 1 - sum(joined))
-            self.cost.append(COST["spread"] * spread)
+                m.Add(apart >= sum(left) + sum(right) - 1 - sum(joined))
+            self.cost.append(weight * apart)
         m.Minimize(sum(self.cost))
 
     def solution(self, solver):
+        return self.read(solver.Value)
+
+    def read(self, value):
+        solver = type("Values", (), {"Value": staticmethod(value)})
         grid = self.grid
         nets = {net: NetRoute(net) for net in self.order}
         for (net, node), var in self.use.items():
@@ -873,12 +879,14 @@ def negotiate(cell_name, grid, terminals, pins, pin_length=2, margin=3, rounds=3
     return routing
 
 
-def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, hint=None, polish=4.0):
-    """Route with the exact model: a routing, a proof that none exists, or a failure as undecided
+def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, hint=None, polish=4.0,
+           keep=6, spread=None):
+    """Route with the exact model: routings, a proof that none exists, or a failure as undecided
 
     The model first looks for any routing within `work` units of deterministic work, and then
-    shortens the one it found within `polish` more. A negotiated routing, even one with shared
-    nodes, may be given as a hint for the first search.
+    shortens the one it found within `polish` more. It returns the routing found first and
+    each shorter one after it, at most `keep`, so that the caller can keep the narrowest
+    drawing. A negotiated routing, even one with shared nodes, may be given as a hint.
     """
     order = prepare(grid, terminals, pins)
     model = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
@@ -893,31 +901,45 @@ def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, 
         raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise RouteError(cell_name, order, f"undecided after {work:g} units of deterministic work")
-    routing = model.solution(solver)
-    routing.status = "exact"
+    routings = [model.solution(solver)]
     if polish > 0:
         model.model.ClearHints()
-        for var in [var for var in model.use.values()] + [var for var in model.edge.values()]:
+        for var in list(model.use.values()) + list(model.edge.values()):
             model.model.AddHint(var, solver.Value(var))
-        model.objective()
-        status, solver = solve(model, polish, seed)
-        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            routing = model.solution(solver)
-            routing.status = "exact"
-    problems = check(routing)
-    if problems:
-        raise RouteError(cell_name, sorted({net for net, _ in problems}),
-                         "grid check: " + "; ".join(text for _, text in problems[:4]))
-    return routing
+        model.objective(spread)
+        found = Collector(model)
+        solve(model, polish, seed, found)
+        routings += found.routings
+    good = []
+    for routing in routings[:1] + routings[1:][-keep + 1:] if keep > 1 else routings[:1]:
+        routing.status = "exact"
+        problems = check(routing)
+        if problems:
+            raise RouteError(cell_name, sorted({net for net, _ in problems}),
+                             "grid check: " + "; ".join(text for _, text in problems[:4]))
+        good.append(routing)
+    return good
 
 
-def solve(model, work, seed):
+class Collector(cp_model.CpSolverSolutionCallback):
+    """Every routing that the search finds, in order"""
+
+    def __init__(self, model):
+        super().__init__()
+        self.model = model
+        self.routings = []
+
+    def on_solution_callback(self):
+        self.routings.append(self.model.read(self.Value))
+
+
+def solve(model, work, seed, callback=None):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = work
     solver.parameters.linearization_level = 0
-    return solver.Solve(model.model), solver
+    return solver.Solve(model.model, callback), solver
 
 
 def route(cell_name, grid, terminals, pins, pin_length=2, work=20.0, margin=3, rounds=30):
@@ -925,7 +947,7 @@ def route(cell_name, grid, terminals, pins, pin_length=2, work=20.0, margin=3, r
     try:
         return negotiate(cell_name, grid, terminals, pins, pin_length, margin, rounds)
     except RouteError:
-        return decide(cell_name, grid, terminals, pins, pin_length, margin, work)
+        return decide(cell_name, grid, terminals, pins, pin_length, margin, work)[-1]
 
 
 # Grid check, apart from the model
