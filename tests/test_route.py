@@ -92,8 +92,7 @@ def checked_routing(rules, geo):
     d = route.NetRoute("d", metal=set(row), edges=line(METAL, row), diffusion={left.nodes[0], right.nodes[0]})
 
     terminals = [gate("g", 1, range(3), "MN0"), gate("k", 3, range(3), "MN1"), left, right]
-    blocks = {(slot, side) for side in (band - 1, band + 1) for slot in range(5)}
-    return route.Routing(grid, {"g": g, "k": k, "d": d}, terminals, ("g",), {"g": blocks})
+    return route.Routing(grid, {"g": g, "k": k, "d": d}, terminals, ("g",))
 
 
 def plant_net(routing, net, metal=(), poly=()):
@@ -133,6 +132,26 @@ def drop_contact(routing):
     wire.diffusion = {option for option in wire.diffusion if option.slot != 4}
 
 
+def unoffered_contact(routing):
+    routing.nets["d"].diffusion.add(route.Contact(2, 0, 0.8))
+
+
+def contact_off_own_nodes(routing):
+    routing.nets["d"].contacts.add((4, 3))
+
+
+def run_beside_offset_pad(routing):
+    # d's contact at slot 4 moves off row 0 and blocks row 1, and d then runs along row 1
+    wire = routing.nets["d"]
+    on_row = next(option for option in wire.diffusion if option.slot == 4)
+    offset = route.Contact(4, 0, 0.84, (1,))
+    wire.diffusion = (wire.diffusion - {on_row}) | {offset}
+    routing.terminals = [route.Terminal(t.net, t.kind, (offset,), t.name) if on_row in t.nodes else t
+                         for t in routing.terminals]
+    wire.metal |= {(4, 1), (3, 1)}
+    wire.edges |= line(METAL, [(4, 0), (4, 1), (3, 1)])
+
+
 FAULTS = [
     pytest.param(share_node, "g", ["g and d share ('m', 2, 3)"], id="two-nets-on-a-node"),
     pytest.param(split_net, "d", ["d is not in one piece"], id="disconnected-net"),
@@ -143,6 +162,12 @@ FAULTS = [
     pytest.param(metal_beside_pin, "g", ["e on row 4 at slot 2 is too close to pin g"], id="metal-beside-a-pin"),
     pytest.param(drop_contact, "d", ["d leaves a diffusion terminal at slot 4 uncontacted"],
                  id="uncontacted-diffusion"),
+    pytest.param(unoffered_contact, "d", ["d contacts diffusion at slot 2 row 0, which none of its terminals offers"],
+                 id="contact-not-offered"),
+    pytest.param(contact_off_own_nodes, "d", ["d has a gate contact at (4, 3) off its own nodes"],
+                 id="gate-contact-off-own-nodes"),
+    pytest.param(run_beside_offset_pad, "d", ["offset contact of d at slot 4 meets d on row 1"],
+                 id="run-beside-offset-pad"),
 ]
 
 

@@ -28,6 +28,15 @@ def listed_cells():
     return cells
 
 
+CALL_TYPES = {"order": dict, "fingers": dict, "placements": int, "builds": int, "pin_length": int,
+              "probe": (int, float), "work": (int, float), "polish": (int, float), "spread": int,
+              "widen": int, "rounds": int, "split": bool}
+CALL_TYPE_NAMES = {key: "a dictionary" if kind is dict else "true or false" if kind is bool
+                   else "a whole number" if kind is int else "a number" for key, kind in CALL_TYPES.items()}
+COUNTS = {"placements": 1, "builds": 1, "pin_length": 1, "probe": 0, "work": 0, "polish": 0, "spread": 0,
+          "widen": 0, "rounds": 1}
+
+
 def generator_call(cell, folder=None):
     """The CALL dictionary of cells/<cell>.py; a cell without one takes the defaults"""
     path = (Path(folder) if folder else ROOT / "cells") / f"{cell}.py"
@@ -39,6 +48,12 @@ def generator_call(cell, folder=None):
     unknown = sorted(set(call) - CALL_KEYS)
     if unknown:
         raise NetlistError(f"{path}: unknown key {', '.join(unknown)} in CALL")
+    for key, value in call.items():
+        kind = CALL_TYPES[key]
+        if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+            raise NetlistError(f"{path}: CALL key {key} must be {CALL_TYPE_NAMES[key]}, not {value!r}")
+        if key in COUNTS and value < COUNTS[key]:
+            raise NetlistError(f"{path}: CALL key {key} must be at least {COUNTS[key]}, not {value!r}")
     return call
 
 

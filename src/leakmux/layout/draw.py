@@ -329,14 +329,14 @@ def slot_shapes(rules, cell, placement, routing, geo):
             shapes[slot].append(Shape("Metal1", -m1, min(row_y, rail_y[net]), m1, max(row_y, rail_y[net]), net, "strap"))
 
     # a Metal1 piece of one or two nodes is lengthened along its row to M1.d
-    length = rules.snap_up(rules.M1.d / rules.M1.a)
+    half_length = rules.snap_up(rules.M1.d / rules.M1.a / 2)
     for net, wire in sorted(routing.nets.items()):
         for piece in metal_pieces(wire):
             if len(piece) > 2 or any(net == other for other in SUPPLIES) or wire.pin and \
                     any((slot, wire.pin[0]) in piece for slot in range(wire.pin[1], wire.pin[2] + 1)):
                 continue
             slot, row = min(piece)
-            shapes[slot].append(prim.box("Metal1", 0, rows[row], length / 2, m1, net, "area"))
+            shapes[slot].append(prim.box("Metal1", 0, rows[row], half_length, m1, net, "area"))
 
     # diffusion, for the spacings of contacts and GatPoly to Activ
     enclosure = rules.Cnt.a / 2 + rules.Cnt.c
@@ -692,7 +692,7 @@ def diffusion(rules, placement, row, first, last, x, geo, contacts):
 
 
 def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pin_length=2,
-             probe=1.0, work=20.0, polish=4.0, spread=None, widen=0, rounds=30, split=None, log=None):
+             probe=1.0, work=20.0, polish=4.0, spread=None, widen=1, rounds=30, split=None, log=None):
     """Place, route and draw a cell
 
     Each kept placement, in the placer's order, first goes to the exact model for `probe`
@@ -769,4 +769,5 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         if layout is not None:
             return layout
     last = failures[-1] if failures else "no placement"
-    raise LayoutError(f"no layout after {len(failures)} tries; last: {last}")
+    raise LayoutError(f"no layout after {len(failures)} tries of {len(tries)} placements "
+                      f"(widened up to {widen} slot pairs); last: {last}")

@@ -325,6 +325,10 @@ def from_sticks(cell, sticks, split=True):
                 if not sep or not gate:
                     raise PlacementError(f"{cell.name}: {token!r} must read DEVICE:GATE")
                 if name not in known:
+                    fingers = sorted(k for k in known if k.startswith(name + "."))
+                    if fingers:
+                        raise PlacementError(f"{cell.name}: the order names {name}, which is drawn as fingers "
+                                             f"{', '.join(fingers)}; name each finger")
                     raise PlacementError(f"{cell.name}: the order names {name}, which the schematic lacks")
                 if known[name].kind != row:
                     raise PlacementError(f"{cell.name}: {name} is not in the {row} row")

@@ -136,7 +136,6 @@ class Routing:
     nets: dict
     terminals: list = field(default_factory=list)
     pins: tuple = ()
-    pin_blocks: dict = field(default_factory=dict)   # net -> metal (slot, row) kept free beside its pin
     status: str = ""
 
 
@@ -374,7 +373,11 @@ class Model:
                         continue
                     riser = self.edge.get((net, frozenset(((METAL, option.slot, option.row), node))))
                     m.AddBoolOr([var.Not(), use.Not()] + ([riser] if riser is not None else []))
-        self.pin_blocks = {}
+                    # the pad is wider than the riser, so a run along that row would leave a notch
+                    for side in (option.slot - 1, option.slot + 1):
+                        along = self.edge.get((net, frozenset((node, (METAL, side, row)))))
+                        if along is not None:
+                            m.AddBoolOr([var.Not(), along.Not()])
         for (net, row, first), var in self.run.items():
             last = first + self.pin_length
             for side in (row - 1, row + 1):
@@ -517,31 +520,26 @@ class Model:
         return self.read(solver.Value)
 
     def read(self, value):
-        solver = type("Values", (), {"Value": staticmethod(value)})
-        grid = self.grid
         nets = {net: NetRoute(net) for net in self.order}
         for (net, node), var in self.use.items():
-            if solver.Value(var):
+            if value(var):
                 (nets[net].metal if node[0] == METAL else nets[net].poly).add(node[1:])
         for (net, pair), var in self.edge.items():
-            if solver.Value(var):
+            if value(var):
                 nets[net].edges.add(pair)
                 kinds = sorted(node[0] for node in pair)
                 if kinds == [METAL, POLY]:
                     nets[net].contacts.add(next(iter(pair))[1:])
         for (net, index, option), var in self.diff.items():
-            if solver.Value(var):
+            if value(var):
                 nets[net].diffusion.add(option)
         for (net, slot), var in self.rail.items():
-            if solver.Value(var):
+            if value(var):
                 nets[net].rails.add(slot)
-        blocks = {}
         for (net, row, first), var in self.run.items():
-            if solver.Value(var):
+            if value(var):
                 nets[net].pin = (row, first, first + self.pin_length)
-                blocks[net] = {(slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
-                               for slot in range(first - 1, first + self.pin_length + 2) if 0 <= slot < grid.slots}
-        return Routing(grid, nets, list(self.terminals), self.pins, blocks)
+        return Routing(self.grid, nets, list(self.terminals), self.pins)
 
 
 # Negotiated congestion on the same grid
@@ -813,22 +811,13 @@ class Negotiator:
                 self.occupy(usage, wire, 1)
             shared = [node for node, counts in usage.items() if len(counts) > 1]
             if not shared:
-                return Routing(self.grid, routes, list(self.terminals), self.pins, self.pin_blocks(routes)), []
+                return Routing(self.grid, routes, list(self.terminals), self.pins), []
             for node in shared:
                 history[node] = history.get(node, 0.0) + 1.0
         left = sorted({net for node, counts in usage.items() if len(counts) > 1 for net in counts})
         self.last = routes
         return None, left
 
-    def pin_blocks(self, routes):
-        grid = self.grid
-        blocks = {}
-        for net, wire in routes.items():
-            if wire.pin:
-                row, first, last = wire.pin
-                blocks[net] = {(slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
-                               for slot in range(first - 1, last + 2) if 0 <= slot < grid.slots}
-        return blocks
 
 
 def close_gaps(routing):
@@ -982,13 +971,23 @@ def check(routing):
         for slot, row in wire.contacts:
             if (slot, row) not in grid.contacts:
                 problems.append((net, f"{net} has a gate contact at {(slot, row)}, where none may sit"))
+            if (slot, row) not in wire.metal or (slot, row) not in wire.poly:
+                problems.append((net, f"{net} has a gate contact at {(slot, row)} off its own nodes"))
+        options = {option for terminal in routing.terminals if terminal.net == net and terminal.kind == "diff"
+                   for option in terminal.nodes}
         for option in wire.diffusion:
+            if option not in options:
+                problems.append((net, f"{net} contacts diffusion at slot {option.slot} row {option.row}, "
+                                      f"which none of its terminals offers"))
             if (METAL, option.slot, option.row) not in nodes:
                 problems.append((net, f"{net} contacts diffusion at {option.slot} without its Metal1"))
             for row in option.blocks:
-                other = owner.get((METAL, option.slot, row))
-                joined = frozenset(((METAL, option.slot, option.row), (METAL, option.slot, row))) in wire.edges
-                if other is not None and (other != net or not joined):
+                node = (METAL, option.slot, row)
+                other = owner.get(node)
+                joined = frozenset(((METAL, option.slot, option.row), node)) in wire.edges
+                along = any(frozenset((node, (METAL, side, row))) in wire.edges
+                            for side in (option.slot - 1, option.slot + 1))
+                if other is not None and (other != net or not joined or along):
                     problems.append((net, f"offset contact of {net} at slot {option.slot} meets {other} on row {row}"))
         row = 0 if net == "VSS" else grid.top
         for slot in wire.rails:
@@ -1005,7 +1004,9 @@ def check(routing):
         run = [(slot, row) for slot in range(first, last + 1)]
         if not set(run) <= wire.metal:
             problems.append((net, f"pin {net} run is not its own Metal1"))
-        for slot, side in routing.pin_blocks.get(net, ()):
+        beside = {(slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
+                  for slot in range(first - 1, last + 2) if 0 <= slot < grid.slots}
+        for slot, side in sorted(beside):
             other = owner.get((METAL, slot, side))
             if other is None:
                 continue
