@@ -242,15 +242,24 @@ def contact_options(rules, placement, geo, span, slot):
         low, high = geo["p_top"] - width + enclosure, geo["p_top"] - enclosure
     pitch = rows[1] - rows[0]
     half = rules.M1.a / 2
+    cont = rules.Cnt.a / 2
     options = []
     for row, y in enumerate(rows):
         centre = rules.snap(min(max(y, low), high))
         if centre < low - 1e-9 or centre > high + 1e-9 or abs(centre - y) >= pitch / 2 - 1e-9:
             continue
-        bottom, top = min(centre, y) - half, max(centre, y) + half
+        # an offset pad takes its endcaps along the riser, moved at least M1.c1 off the row
+        # so that the lower endcap stays inside the row's own wire
+        upright = abs(centre - y) > 1e-9
+        if upright and abs(centre - y) < rules.M1.c1 - 1e-9:
+            moved = rules.snap(y + math.copysign(rules.M1.c1, centre - y))
+            upright = low - 1e-9 <= moved <= high + 1e-9
+            centre = moved if upright else centre
+        reach = cont + rules.M1.c1 if upright else half
+        bottom, top = min(centre - reach, y - half), max(centre + reach, y + half)
         blocks = tuple(k for k, other in enumerate(rows) if k != row and
                        max(other - half - top, bottom - (other + half)) < rules.M1.b - 1e-9)
-        options.append(route.Contact(slot, row, centre, blocks))
+        options.append(route.Contact(slot, row, centre, blocks, upright))
     return options
 
 
@@ -320,8 +329,9 @@ def slot_shapes(rules, cell, placement, routing, geo):
                     shapes[slot].append(Shape("GatPoly", -pad, y0, pad, y1, net, "pad"))
         for option in sorted(wire.diffusion, key=lambda o: (o.slot, o.row)):
             y = rows[option.row]
+            pad_x, pad_y = (cont + rules.M1.c, endcap) if option.upright else (endcap, cont + rules.M1.c)
             shapes[option.slot] += [prim.box("Cont", 0, option.y, cont, cont, net, "diffusion"),
-                                    prim.box("Metal1", 0, option.y, endcap, cont + rules.M1.c, net, "pad")]
+                                    prim.box("Metal1", 0, option.y, pad_x, pad_y, net, "pad")]
             if abs(option.y - y) > 1e-9:
                 shapes[option.slot].append(Shape("Metal1", -m1, min(y, option.y), m1, max(y, option.y), net, "riser"))
         row_y = rows[0] if net == "VSS" else rows[-1]

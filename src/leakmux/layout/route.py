@@ -33,6 +33,7 @@ class Contact:
     row: int
     y: float             # centre of the Cont, which may sit off its row inside narrow diffusion
     blocks: tuple = ()   # rows of the same slot that the offset pad comes too close to
+    upright: bool = False  # the pad's endcaps run along the riser, so the pad is no wider than it
 
 
 @dataclass
@@ -373,8 +374,8 @@ class Model:
                         continue
                     riser = self.edge.get((net, frozenset(((METAL, option.slot, option.row), node))))
                     m.AddBoolOr([var.Not(), use.Not()] + ([riser] if riser is not None else []))
-                    # the pad is wider than the riser, so a run along that row would leave a notch
-                    for side in (option.slot - 1, option.slot + 1):
+                    # a pad wider than the riser would leave a notch under a run along that row
+                    for side in (option.slot - 1, option.slot + 1) if not option.upright else ():
                         along = self.edge.get((net, frozenset((node, (METAL, side, row)))))
                         if along is not None:
                             m.AddBoolOr([var.Not(), along.Not()])
@@ -985,8 +986,8 @@ def check(routing):
                 node = (METAL, option.slot, row)
                 other = owner.get(node)
                 joined = frozenset(((METAL, option.slot, option.row), node)) in wire.edges
-                along = any(frozenset((node, (METAL, side, row))) in wire.edges
-                            for side in (option.slot - 1, option.slot + 1))
+                along = not option.upright and any(frozenset((node, (METAL, side, row))) in wire.edges
+                                                   for side in (option.slot - 1, option.slot + 1))
                 if other is not None and (other != net or not joined or along):
                     problems.append((net, f"offset contact of {net} at slot {option.slot} meets {other} on row {row}"))
         row = 0 if net == "VSS" else grid.top
