@@ -33,8 +33,8 @@ The supply pins are VDD and VSS on every cell.
 
 | cell | function | pins | kit neighbour | width (um) | kit width (um) |
 |---|---|---|---|---|---|
-| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 | 5.28 | 4.80 |
-| lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 | 4.32 | 4.32 |
+| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 | 5.76 | 4.80 |
+| lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 | 4.80 | 4.32 |
 
 The widths are those that `leakmux build` prints and writes into the LEF SIZE; every cell is 3.78 um high. signoff/pending lists the cells that are not built yet and the requirements that are not met yet.
 
