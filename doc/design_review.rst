@@ -238,3 +238,57 @@ fixed in the generator as built.
      - A Metal1 piece of one contact pad broke M1.d (0.09 um2).
      - A piece of one or two nodes is lengthened along its row to M1.d.
      - ``signoff`` drc of lm_mux2_1.
+
+Review of the revised generator as built
+----------------------------------------
+
+Once both cells passed ``signoff`` on the revised generator, a reviewer who had
+no part in it built small cells of its own (inverters, nand and nor gates, rail
+ties, fingers, narrow devices beside wide ones, split columns) through the
+generator and ``signoff``, and planted routings into the grid check. Each
+finding came with its failing case; the cases are kept in tests/cases/generator.
+
+.. list-table:: Findings on the revised generator as built
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An offset diffusion pad (0.26 um wide) under a riser to the next row, where the net then ran along that row, left a 0.13 um Metal1 notch that the grid check passed (a nand2 with a parallel PMOS pair, M1.b).
+     - high
+     - An offset pad takes its endcaps along the riser, moved at least M1.c1 off its row, so it is no wider than the riser. Where it cannot move that far, the net may not run along the row beside it, in the model and in the grid check.
+     - tests/test_generator_review.py (lm_notch_1 has no Metal1 notch). tests/test_route.py (a run beside an offset pad fails the grid check).
+   * - 2
+     - The M1.d lengthening drew a Metal1 bar of half-length 0.2825 um, off the 5 nm grid (metal1_drw_Offgrid, and a LEF rounded away from the GDS).
+     - high
+     - The half-length is snapped up to the grid.
+     - tests/test_generator_review.py (a lone Metal1 node is lengthened to M1.d on the grid; every drawn shape of the review cases is on the grid).
+   * - 3
+     - The grid check accepted a diffusion contact that no terminal of the net offers, and read pin spacing from a list that the router hands over rather than from the pin run.
+     - medium
+     - The check compares each contact with its net's terminals, each gate contact with the net's own nodes, and works the pin's neighbours out from the run.
+     - tests/test_route.py (a contact not offered, a gate contact off the net's nodes).
+   * - 4
+     - An inverter at the kit's sizes did not build without a call: three slots cannot hold two pin runs, and the generator did not widen by itself.
+     - medium
+     - One slot pair of widening by default, and the failure message says how far it widened.
+     - tests/test_generator_review.py (lm_inverter_1 builds without a call).
+   * - 5
+     - The router and generator tests did not run against the rebuilt code.
+     - medium
+     - Rewritten for the new grid.
+     - tests/test_route.py, tests/test_generator.py, tests/test_route_cases.py.
+   * - 6
+     - The call's values were not checked: a count given as text crashed the build, and a negative widening gave "no placement".
+     - low
+     - Each key has a type and, for counts, a least value, and a wrong one is refused with the key named.
+     - tests/test_generator_review.py (text, switch, negative and old-key cases).
+   * - 7
+     - A stick diagram that contradicts the schematic is drawn without complaint, and sticks that name a device drawn as fingers got "which the schematic lacks".
+     - low
+     - Not changed for the first: the sticks are the layout's own source and LVS compares them with the schematic, as the earlier review decided. The message for a fingered device now names its fingers.
+     - ``signoff`` lvs, and the fault mux2_select_swap. tests/test_generator_review.py (the fingers message).
