@@ -1,5 +1,6 @@
 """CDL reader tests"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -43,6 +44,26 @@ def test_continuation_and_units():
     assert cell.devices[1].width == pytest.approx(0.40)
 
 
+def test_fingers_read_with_the_total_width():
+    cell = read_cdl(CASES / "fingers.cdl")
+    devices = {device.name: device for device in cell.devices}
+    print(devices)
+    assert devices["MN0"].fingers == 2
+    assert devices["MN0"].width == pytest.approx(0.80)
+    assert devices["MP0"].fingers == 1 and devices["MP0"].width == pytest.approx(0.40)
+
+
+def test_two_fingers_pass_the_device_check():
+    # two_fingers.cdl has ng=2 on line 3 but no *.PININFO, so only its ports are refused
+    path = CASES / "two_fingers.cdl"
+    with pytest.raises(NetlistError) as caught:
+        read_cdl(path)
+    message = str(caught.value)
+    print(message)
+    assert "port A has no direction" in message
+    assert "ng=" not in message and not re.search(rf"{re.escape(str(path))}:\d", message)
+
+
 def test_wrong_cell_name_is_refused():
     path = ROOT / "cells" / "lm_mux2_1.cdl"
     with pytest.raises(NetlistError) as caught:
@@ -57,7 +78,9 @@ def test_wrong_cell_name_is_refused():
     ("no_ends.cdl", None, ["lm_case_inv", "no .ENDS"]),
     ("unknown_model.cdl", 3, ["unknown device model", "nch_case"]),
     ("bad_size.cdl", 4, ["size", "abc"]),
-    ("two_fingers.cdl", 3, ["MN0", "ng=2"]),
+    ("no_fingers.cdl", 4, ["MN0", "ng=0", "whole number of fingers"]),
+    ("word_fingers.cdl", 5, ["MP0", "ng=x", "whole number of fingers"]),
+    ("multiplier.cdl", 4, ["MN0", "m=2", "fingers (ng)"]),
     ("floating_port.cdl", None, ["port B", "not connected"]),
     ("nmos_bulk.cdl", 3, ["MN0", "bulk", "sub"]),
     ("two_subckt.cdl", 6, ["second .SUBCKT"]),
@@ -98,8 +121,8 @@ def test_build_without_schematic_keeps_other_views(tmp_path, capsys):
     options = ["--gds", str(gds), "--lef", str(lef)]
 
     # build a good cell first
-    assert cli.main(["build", "lm_einvn_1", *options]) == 0
-    good = {path.name: path.read_bytes() for path in (gds / "lm_einvn_1.gds", lef / "lm_einvn_1.lef")}
+    assert cli.main(["build", "lm_mux2_1", *options]) == 0
+    good = {path.name: path.read_bytes() for path in (gds / "lm_mux2_1.gds", lef / "lm_mux2_1.lef")}
     assert all(good.values())
     capsys.readouterr()
 
@@ -109,7 +132,7 @@ def test_build_without_schematic_keeps_other_views(tmp_path, capsys):
     print(output.err)
     assert status != 0
     assert "lm_absent_1" in output.err + output.out
-    assert sorted(path.name for path in gds.iterdir()) == ["lm_einvn_1.gds"]
-    assert sorted(path.name for path in lef.iterdir()) == ["lm_einvn_1.lef"]
-    assert (gds / "lm_einvn_1.gds").read_bytes() == good["lm_einvn_1.gds"]
-    assert (lef / "lm_einvn_1.lef").read_bytes() == good["lm_einvn_1.lef"]
+    assert sorted(path.name for path in gds.iterdir()) == ["lm_mux2_1.gds"]
+    assert sorted(path.name for path in lef.iterdir()) == ["lm_mux2_1.lef"]
+    assert (gds / "lm_mux2_1.gds").read_bytes() == good["lm_mux2_1.gds"]
+    assert (lef / "lm_mux2_1.lef").read_bytes() == good["lm_mux2_1.lef"]

@@ -297,7 +297,7 @@ def test_pitches_match_tech_lef(pdk_root, kit_cells):
         assert sites == pytest.approx(round(sites), abs=TOLERANCE), f"{cell} is not a whole number of sites"
 
 
-# Tracks and gate-contact band
+# Block tracks and gate-contact band
 
 def test_six_tracks(rules):
     assert rules.tracks() == pytest.approx((0.84, 1.26, 1.68, 2.10, 2.52, 2.94), abs=TOLERANCE)
@@ -364,43 +364,84 @@ def test_band_follows_rules(rules, name, step, moves):
     assert changed.gate_contact_band() == pytest.approx(expected, abs=TOLERANCE)
 
 
-def test_band_track_at_limit(rules):
-    # Cnt.e = 0.16 puts the band's low edge exactly at the contact on the 1.68 track
-    at_limit = draw.geometry(rules.with_rule("Cnt.e", 0.16))
-    assert at_limit["tracks"][at_limit["band"]] == pytest.approx(1.68, abs=TOLERANCE)
+def test_band_row_at_limit(rules):
+    # Cnt.e = 0.16 puts the band's high edge exactly at the top of the contact on row 1.82
+    raised = rules.with_rule("Cnt.e", 0.16)
+    at_limit = draw.geometry(raised)
+    row = at_limit["rows"][at_limit["band"]]
+    print(f"Cnt.e = 0.16: band {raised.gate_contact_band()}, row {row}")
+    assert row == pytest.approx(1.82, abs=TOLERANCE)
+    assert raised.gate_contact_band()[1] == pytest.approx(row + rules.Cnt.a / 2, abs=TOLERANCE)
     with pytest.raises(draw.LayoutError, match="gate-contact band"):
         draw.geometry(rules.with_rule("Cnt.e", 0.165))
 
 
+# Metal1 rows inside a cell
+
+EIGHT_ROWS = (0.80, 1.14, 1.48, 1.82, 2.16, 2.50, 2.84, 3.18)
+
+
+def test_eight_rows(rules):
+    rows = rules.rows()
+    print("rows", rows)
+    assert rows == pytest.approx(EIGHT_ROWS, abs=TOLERANCE)
+    pitch = rules.M1.a + rules.M1.b
+    assert pitch == pytest.approx(0.34, abs=TOLERANCE)
+    assert all(b - a == pytest.approx(pitch, abs=TOLERANCE) for a, b in zip(rows, rows[1:]))
+    assert rows[-1] == pytest.approx(rules.template["pmos_top"], abs=TOLERANCE)
+
+
+def test_one_row_in_the_band(rules):
+    low, high = rules.gate_contact_band()
+    half = rules.Cnt.a / 2
+    inside = [y for y in rules.rows() if low <= y <= high]
+    contacts = [y for y in rules.rows() if y - half >= low - TOLERANCE and y + half <= high + TOLERANCE]
+    print(f"band {low} to {high}: rows {inside}, contacts {contacts}")
+    assert inside == pytest.approx([1.82], abs=TOLERANCE)
+    assert contacts == inside
+    geo = draw.geometry(rules)
+    assert geo["rows"][geo["band"]] == pytest.approx(1.82, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("step", [-1, 1], ids=["cut", "raised"])
+def test_m1b_step_changes_the_pitch(rules, step):
+    changed = rules.with_rule("M1.b", round(rules.M1.b + step * rules.grid, 4))
+    rows = changed.rows()
+    pitch = round(0.34 + step * rules.grid, 4)
+    print(f"M1.b = {changed.M1.b}: rows {rows}")
+    assert rows != pytest.approx(rules.rows(), abs=TOLERANCE)
+    assert rows[-1] == pytest.approx(rules.template["pmos_top"], abs=TOLERANCE)
+    assert all(b - a == pytest.approx(pitch, abs=TOLERANCE) for a, b in zip(rows, rows[1:]))
+
+
 # One spacing cut changes the GDS
+# A small case keeps these three builds short; every rule it draws with is in the table.
+SMALL_CELL = "lm_inverter_1"
+SMALL_CASES = Path(__file__).parent / "cases" / "generator"
 
-@pytest.fixture(scope="module")
-def mux2():
-    return "lm_mux2_1"
 
-
-def write_mux2(rules, mux2, path):
-    layout = cli.layout_of(mux2, rules)
+def write_small(rules, path):
+    layout = cli.layout_of(SMALL_CELL, rules, SMALL_CASES)
     lef.write_gds(rules, layout, path)
     return path.read_bytes()
 
 
 @pytest.fixture(scope="module")
-def mux2_gds(rules, mux2, tmp_path_factory):
-    return write_mux2(rules, mux2, tmp_path_factory.mktemp("gds") / "lm_mux2_1.gds")
+def small_gds(rules, tmp_path_factory):
+    return write_small(rules, tmp_path_factory.mktemp("gds") / f"{SMALL_CELL}.gds")
 
 
-def test_gds_repeats(rules, mux2, mux2_gds, tmp_path):
-    again = write_mux2(rules, mux2, tmp_path / "lm_mux2_1.gds")
-    assert len(mux2_gds) > 0
-    assert again == mux2_gds
+def test_gds_repeats(rules, small_gds, tmp_path):
+    again = write_small(rules, tmp_path / f"{SMALL_CELL}.gds")
+    assert len(small_gds) > 0
+    assert again == small_gds
 
 
 @pytest.mark.parametrize("name", ["Cnt.f", "M1.b"])
-def test_spacing_cut_changes_gds(rules, mux2, mux2_gds, tmp_path, name):
+def test_spacing_cut_changes_gds(rules, small_gds, tmp_path, name):
     cut = rules.with_rule(name, round(rules.value(name) - rules.grid, 4))
     assert cut.value(name) == pytest.approx(rules.value(name) - 0.005, abs=TOLERANCE)
-    assert write_mux2(cut, mux2, tmp_path / "lm_mux2_1.gds") != mux2_gds
+    assert write_small(cut, tmp_path / f"{SMALL_CELL}.gds") != small_gds
 
 
 # Bad inputs
