@@ -264,18 +264,6 @@ def contact_options(rules, placement, geo, span, slot):
 
 
 # per-slot shapes at x = 0
-def padded_nodes(routing):
-    """GatPoly nodes drawn at the contact pad's height: contacts, and straps that leave them"""
-    padded = {}
-    for net, wire in routing.nets.items():
-        for slot, row in wire.contacts:
-            padded[(slot, row)] = net
-            for other in (slot - 1, slot + 1):
-                if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
-                    padded[(other, row)] = net
-    return padded
-
-
 def slot_shapes(rules, cell, placement, routing, geo):
     grid = routing.grid
     rows = geo["rows"]
@@ -287,7 +275,7 @@ def slot_shapes(rules, cell, placement, routing, geo):
     endcap = cont + rules.M1.c1
     rail_y = {"VSS": rules.template["vss_y"], "VDD": rules.template["vdd_y"]}
     shapes = {slot: [] for slot in range(placement.slots)}
-    padded = padded_nodes(routing)
+    padded = route.padded_nodes(routing)
 
     for net, wire in sorted(routing.nets.items()):
         for slot, row in sorted(wire.metal):
@@ -624,7 +612,7 @@ def draw(rules, cell, placement, routing, geo, shapes, x, width):
     m1 = rules.M1.a / 2
     strap = rules.Gat.a / 2
     pad = rules.Cnt.a / 2 + rules.Cnt.d
-    padded = padded_nodes(routing)
+    padded = route.padded_nodes(routing)
     out = []
     for slot, items in shapes.items():
         for shape in items:

@@ -767,12 +767,7 @@ class Negotiator:
         """Nodes that the net's pads and pin keep others from"""
         grid = self.grid
         nodes = set()
-        padded = set(wire.contacts)
-        for slot, row in wire.contacts:
-            for other in (slot - 1, slot + 1):
-                if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
-                    padded.add((other, row))
-        for slot, level in padded:
+        for slot, level in padded_nodes(Routing(grid, {wire.net: wire})):
             for side in (level - 1, level + 1):
                 if (slot, side) in grid.poly and abs(grid.poly_y[side] - grid.poly_y[level]) < grid.padded_close - 1e-9:
                     nodes.add((POLY, slot, side))
@@ -821,21 +816,29 @@ class Negotiator:
 
 
 
-def close_gaps(routing):
-    """Join a net's own GatPoly nodes that sit too close to stay apart"""
-    grid = routing.grid
-    padded = set()
-    for wire in routing.nets.values():
+def padded_nodes(routing):
+    """GatPoly nodes drawn at the contact pad's height, with their net: contacts, and straps that leave them"""
+    padded = {}
+    for net, wire in sorted(routing.nets.items()):
         for slot, row in wire.contacts:
-            padded.add((slot, row))
+            padded[(slot, row)] = net
             for other in (slot - 1, slot + 1):
                 if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
-                    padded.add((other, row))
+                    padded[(other, row)] = net
+    return padded
+
+
+def near_pairs(grid, padded):
+    """Neighbouring GatPoly nodes of one slot that must be one net and joined if both are held"""
     for slot, a, b, distance in grid.close_pairs():
-        near = distance < grid.close - 1e-9 or (
-            distance < grid.padded_close - 1e-9 and ((slot, a) in padded or (slot, b) in padded))
-        if not near:
-            continue
+        if distance < grid.close - 1e-9 or (
+                distance < grid.padded_close - 1e-9 and ((slot, a) in padded or (slot, b) in padded)):
+            yield slot, a, b, distance
+
+
+def close_gaps(routing):
+    """Join a net's own GatPoly nodes that sit too close to stay apart"""
+    for slot, a, b, distance in near_pairs(routing.grid, padded_nodes(routing)):
         for wire in routing.nets.values():
             if (slot, a) in wire.poly and (slot, b) in wire.poly:
                 wire.edges.add(frozenset(((POLY, slot, a), (POLY, slot, b))))
@@ -1017,18 +1020,10 @@ def check(routing):
                 problems.append((net, f"{other} on row {side} at slot {slot} is too close to pin {net}"))
 
     # GatPoly spacing within a slot
-    padded = set()
-    for net, wire in routing.nets.items():
-        for slot, row in wire.contacts:
-            padded.add((slot, row))
-            for other in (slot - 1, slot + 1):
-                if frozenset(((POLY, slot, row), (POLY, other, row))) in wire.edges:
-                    padded.add((other, row))
-    for slot, a, b, distance in grid.close_pairs():
-        near = distance < grid.close - 1e-9 or (
-            distance < grid.padded_close - 1e-9 and ((slot, a) in padded or (slot, b) in padded))
+    padded = padded_nodes(routing)
+    for slot, a, b, distance in near_pairs(grid, padded):
         first, second = owner.get((POLY, slot, a)), owner.get((POLY, slot, b))
-        if not near or first is None or second is None:
+        if first is None or second is None:
             continue
         edges = routing.nets[first].edges
         joined = frozenset(((POLY, slot, a), (POLY, slot, b))) in edges
