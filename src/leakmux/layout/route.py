@@ -935,14 +935,6 @@ def solve(model, work, seed, callback=None):
     return solver.Solve(model.model, callback), solver
 
 
-def route(cell_name, grid, terminals, pins, pin_length=2, work=20.0, margin=3, rounds=30):
-    """Negotiation first; where it fails, the exact model decides"""
-    try:
-        return negotiate(cell_name, grid, terminals, pins, pin_length, margin, rounds)
-    except RouteError:
-        return decide(cell_name, grid, terminals, pins, pin_length, margin, work)[-1]
-
-
 # Grid check, apart from the model
 def check(routing):
     """Connectivity, shorts and spacing on the grid; a list of (net, problem)"""
