@@ -98,7 +98,7 @@ where the part will be built and the case stands on signoff/pending.
    * - 1
      - Leakage supplied through input pins is missing from the leakage ratio. A pass-gate core (the planned lm_xor2_1) leaks from an input pin through the pass gates into VSS, and no supply current shows it.
      - Standby leakage is defined as the total static power of all sources (supplies, inputs and held outputs) divided by VDD.
-     - Not built yet. The definition is in the document "Standby leakage", which the leakage bench follows, and signoff/pending holds the row library:leakage:input_pins. In a throwaway ngspice run on the extracted netlists (not kept in the repository), the worst state of lm_mux2_1 at tt drew 118.8 pA from the supplies and 123.4 pA as total power over VDD, because its inputs reach only gates. The pass-gate cell that the case is about is not built.
+     - Not built yet. The definition is in the document "Standby leakage", which the leakage bench follows, and signoff/pending holds the row library:leakage:input_pins. In a throwaway ngspice run on the netlists extracted from the layouts of the first generator (not kept in the repository), the worst state of lm_mux2_1 at tt drew 118.8 pA from the supplies and 123.4 pA as total power over VDD, because its inputs reach only gates. The pass-gate cell that the case is about is not built.
    * - 2
      - No block check covers the out_n data, strong = 1, or modes 1 and 3. The planned block checks could pass with the X2 driver of out_n fed inverted data.
      - Icarus runs all four modes with strong at 0 and at 1, compares out_p and out_n with the model, and checks the enable pin of all four drivers. The level of mode 3 is stated.
