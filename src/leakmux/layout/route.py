@@ -177,6 +177,14 @@ def net_order(terminals, grid, pins=()):
     return sorted(graph.nodes, key=lambda n: (rank.get(n, 0), -(span.get(n, (0, 0))[1] - span.get(n, (0, 0))[0]), n))
 
 
+def terminal_span(grid, terminals, net):
+    """First and last slot of a net's terminals and gate lines, or None"""
+    slots = [node.slot if isinstance(node, Contact) else node[0]
+             for terminal in terminals if terminal.net == net for node in terminal.nodes]
+    slots += [slot for (slot, _), owner in grid.forced.items() if owner == net]
+    return (min(slots), max(slots)) if slots else None
+
+
 # The exact model
 class Model:
     def __init__(self, cell, grid, terminals, pins, pin_length, order, margin):
@@ -196,15 +204,11 @@ class Model:
         self.cost = []
 
     def window(self, net):
-        slots = []
-        for terminal in self.terminals:
-            if terminal.net == net:
-                slots += [node.slot if isinstance(node, Contact) else node[0] for node in terminal.nodes]
-        slots += [slot for (slot, level), owner in self.grid.forced.items() if owner == net]
-        if not slots:
+        span = terminal_span(self.grid, self.terminals, net)
+        if span is None:
             return 0, self.grid.slots - 1
-        low = max(0, min(slots) - self.margin)
-        high = min(self.grid.slots - 1, max(slots) + self.margin)
+        low = max(0, span[0] - self.margin)
+        high = min(self.grid.slots - 1, span[1] + self.margin)
         if net in self.pins and high - low < self.pin_length:
             high = min(self.grid.slots - 1, low + self.pin_length)
             low = max(0, high - self.pin_length)
@@ -214,6 +218,9 @@ class Model:
         grid = self.grid
         m = self.model
         self.windows = {net: self.window(net) for net in self.order}
+        edges = list(grid.metal_edges()) + list(grid.all_poly_edges())
+        edges += [frozenset(((METAL, s, r), (POLY, s, r))) for s, r in sorted(grid.contacts)]
+        edges.sort(key=sorted)
         for net in self.order:
             low, high = self.windows[net]
             inside = lambda slot: low <= slot <= high
@@ -224,9 +231,7 @@ class Model:
                 owner = grid.forced.get((slot, level))
                 if inside(slot) and owner in (None, net):
                     self.use[net, (POLY, slot, level)] = m.NewBoolVar("")
-            edges = list(grid.metal_edges()) + list(grid.all_poly_edges())
-            edges += [frozenset(((METAL, s, r), (POLY, s, r))) for s, r in sorted(grid.contacts)]
-            for pair in sorted(edges, key=sorted):
+            for pair in edges:
                 a, b = tuple(pair)
                 if (net, a) in self.use and (net, b) in self.use:
                     var = m.NewBoolVar("")
@@ -492,13 +497,13 @@ class Model:
         weight = COST["spread"] if spread is None else spread
         grid = self.grid
         m = self.model
+        lines = {frozenset(((POLY,) + a, (POLY,) + b)) for a, b in map(sorted, grid.forced_edges)}
         for (net, pair), var in self.edge.items():
             kinds = {node[0] for node in pair}
             if kinds == {METAL}:
                 self.cost.append(COST["metal"] * var)
             elif kinds == {POLY}:
-                if pair not in {frozenset(((POLY,) + a, (POLY,) + b)) for a, b in
-                                [sorted(p) for p in grid.forced_edges]}:
+                if pair not in lines:
                     self.cost.append(COST["poly"] * var)
             else:
                 self.cost.append(COST["contact"] * var)
@@ -575,15 +580,11 @@ class Negotiator:
         self.windows = {net: self.window(net, margin) for net in order}
 
     def window(self, net, margin):
-        slots = []
-        for terminal in self.terminals:
-            if terminal.net == net:
-                slots += [n.slot if isinstance(n, Contact) else n[0] for n in terminal.nodes]
-        slots += [slot for (slot, _), owner in self.grid.forced.items() if owner == net]
-        if not slots:
+        span = terminal_span(self.grid, self.terminals, net)
+        if span is None:
             return 0, self.grid.slots - 1
-        low = max(0, min(slots) - margin)
-        high = min(self.grid.slots - 1, max(slots) + margin)
+        low = max(0, span[0] - margin)
+        high = min(self.grid.slots - 1, span[1] + margin)
         if net in self.pins and high - low < self.pin_length + 2:
             low = max(0, low - 1)
             high = min(self.grid.slots - 1, high + 1)
