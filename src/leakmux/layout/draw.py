@@ -703,7 +703,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
     check_devices(rules, drawn, geo)
     tries = []
     for placement in place.candidates(drawn, order, keep=placements, builds=builds, split=split):
-        for extra in range(widen + 1):
+        for _ in range(widen + 1):
             tries.append(placement)
             placement = placement.insert(2 * ((placement.slots // 2) // 2))
     failures = []
@@ -743,7 +743,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))
-            if "proves" in str(error):
+            if error.proved:
                 continue
             try:
                 routings = [route.negotiate(cell.name, grid, terminals, pins, pin_length, rounds=rounds)]

@@ -16,9 +16,10 @@ COST = {"metal": 2, "poly": 3, "contact": 4, "diffusion": 1, "rail": 1, "spread"
 
 
 class RouteError(RuntimeError):
-    def __init__(self, cell, nets, reason=""):
+    def __init__(self, cell, nets, reason="", proved=False):
         self.cell = cell
         self.nets = sorted(nets)
+        self.proved = proved     # the exact model showed that no routing exists
         if not self.nets:
             super().__init__(f"{cell}: {reason}")
             return
@@ -892,7 +893,8 @@ def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, 
             model.model.AddHint(var, held)
     status, solver = solve(model, work, seed)
     if status == cp_model.INFEASIBLE:
-        raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement")
+        raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement",
+                         proved=True)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise RouteError(cell_name, order, f"undecided after {work:g} units of deterministic work")
     routings = [model.solution(solver)]
