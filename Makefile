@@ -6,7 +6,7 @@ CONFIG := signoff/leakmux.toml
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv library views extract test clean
+.PHONY: venv library views extract test saff-bench clean
 
 venv: $(VENV)/.installed
 
@@ -38,6 +38,11 @@ test: library
 	echo; echo "signoff/pending:"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is missing"; status=1; fi; \
 	exit $$status
+
+# Schematic bench of lm_saff_1 at ss and tt: clock-to-Q, setup, hold, drive and standby
+# current, with at most four ngspice processes at a time.
+saff-bench:
+	$(PYTHON) benches/saff/saff_bench.py
 
 clean:
 	rm -rf build .pytest_cache src/*.egg-info

@@ -1,0 +1,8 @@
+* lm_saff_outside: devices outside the generator limits
+.SUBCKT lm_saff_outside A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.90u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.15u ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=1.235u l=0.13u ng=2
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.25u l=0.13u ng=1
+.ENDS
