@@ -6,5 +6,7 @@ CALL = {
     },
     "split": False,
     "pin_length": 3,
-    "work": 80,
+    "probe": 100,
+    "work": 500,
+    "polish": 150,
 }

@@ -690,13 +690,12 @@ def diffusion(rules, placement, row, first, last, x, geo, contacts):
 
 
 def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pin_length=2,
-             probe=1.0, work=20.0, polish=4.0, spread=None, widen=1, rounds=30, split=None, log=None):
+             probe=1.0, work=20.0, polish=4.0, spread=None, widen=1, split=None, log=None):
     """Place, route and draw a cell
 
-    Each kept placement, in the placer's order, first goes to the exact model for `probe`
-    units of deterministic work, which settles the small and the impossible ones; the rest
-    are routed by negotiation. Where negotiation fails everywhere, the exact model gets
-    `work` units for each undecided placement in turn.
+    The kept placements and their widened copies are tried narrowest first, the placer's
+    order breaking ties. Each goes to the exact model for `probe` thousand conflicts, which
+    settles most of them; where none routes, each undecided one gets `work` thousand in turn.
     """
     geo = geometry(rules)
     drawn = place.expand(cell, fingers)
@@ -706,6 +705,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         for _ in range(widen + 1):
             tries.append(placement)
             placement = placement.insert(2 * ((placement.slots // 2) // 2))
+    tries.sort(key=lambda placement: placement.slots)
     failures = []
     undecided = []
     log = log or (lambda text: None)
@@ -743,22 +743,16 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))
-            if error.proved:
-                continue
-            try:
-                routings = [route.negotiate(cell.name, grid, terminals, pins, pin_length, rounds=rounds)]
-            except route.RouteError as error:
-                failures.append(error)
-                note(placement, str(error))
-                undecided.append((placement, grid, terminals, pins, getattr(error, "routes", None)))
-                continue
+            if not error.proved:
+                undecided.append((placement, grid, terminals, pins))
+            continue
         layout = narrowest(placement, routings)
         if layout is not None:
             return layout
-    for placement, grid, terminals, pins, hint in undecided:
+    for placement, grid, terminals, pins in undecided:
         try:
-            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, hint=hint,
-                                    polish=polish, spread=spread)
+            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, polish=polish,
+                                    spread=spread)
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))

@@ -1,11 +1,12 @@
 """Cell router"""
 
-import heapq
 import itertools
 from dataclasses import dataclass, field
 
 import networkx as nx
 from ortools.sat.python import cp_model
+
+from leakmux.layout import sat
 
 METAL = "m"
 POLY = "p"
@@ -215,7 +216,8 @@ class Model:
             low = max(0, high - self.pin_length)
         return low, high
 
-    def build(self):
+    def build(self, tree=True):
+        """The model; a tree of depths joins each net, or with tree=False only local links that cuts complete"""
         grid = self.grid
         m = self.model
         self.windows = {net: self.window(net) for net in self.order}
@@ -233,7 +235,7 @@ class Model:
                 if inside(slot) and owner in (None, net):
                     self.use[net, (POLY, slot, level)] = m.NewBoolVar("")
             for pair in edges:
-                a, b = tuple(pair)
+                a, b = sorted(pair)
                 if (net, a) in self.use and (net, b) in self.use:
                     var = m.NewBoolVar("")
                     self.edge[net, pair] = var
@@ -290,7 +292,10 @@ class Model:
         self.exclusive()
         self.pads()
         self.blocks()
-        self.connect()
+        if tree:
+            self.connect()
+        else:
+            self.connect_locally()
 
     def users(self, node):
         return [(net, self.use[net, node]) for net in self.order if (net, node) in self.use]
@@ -493,6 +498,79 @@ class Model:
                 if hub[0] in ("diff", "pin"):
                     m.Add(sum(parents) == 1)
 
+    def side_by_side(self):
+        """For each slot boundary, the Metal1 node pairs on one row that would meet side by side
+
+        Each pair is (left use, right use, the edge that joins them or None); two nets always
+        meet, and one net meets itself unless the edge joins the two nodes.
+        """
+        grid = self.grid
+        for slot in range(grid.slots - 1):
+            pairs = []
+            for row in range(len(grid.rows)):
+                here, there = (METAL, slot, row), (METAL, slot + 1, row)
+                for net_a, left in self.users(here):
+                    for net_b, right in self.users(there):
+                        joined = self.edge.get((net_a, frozenset((here, there)))) if net_a == net_b else None
+                        pairs.append((left, right, joined))
+            yield slot, pairs
+
+    def connect_locally(self):
+        """Each required hub has a link and each used node a link; cuts in the SAT search join the pieces"""
+        m = self.model
+        self.links = {}      # net -> [(node, node, bool)]
+        self.required = {}   # net -> hubs and gate nodes that every routing holds
+        for (net, pair), var in self.edge.items():
+            a, b = sorted(pair)
+            self.links.setdefault(net, []).append((a, b, var))
+        for index, terminal in enumerate(self.terminals):
+            net = terminal.net
+            if terminal.kind == "gate":
+                node = (POLY,) + terminal.nodes[0]
+                if (net, node) not in self.use:
+                    raise RouteError(self.cell, [net], f"gate terminal {node} lies outside the net's grid")
+                m.Add(self.use[net, node] == 1)
+                self.required.setdefault(net, []).append(node)
+                continue
+            hub = ("diff", index)
+            self.required.setdefault(net, []).append(hub)
+            options = []
+            for option in terminal.nodes:
+                var = self.diff[net, index, option]
+                self.links.setdefault(net, []).append((hub, (METAL, option.slot, option.row), var))
+                options.append(var)
+            # one contact a diffusion, so that no net runs through a diffusion
+            m.AddExactlyOne(options)
+        for (net, slot), var in sorted(self.rail.items()):
+            row = 0 if net == "VSS" else self.grid.top
+            self.links.setdefault(net, []).append((("rail", net), (METAL, slot, row), var))
+        for (net, row, first), var in sorted(self.run.items()):
+            self.links.setdefault(net, []).append((("pin", net), (METAL, first, row), var))
+        for net in self.order:
+            hubs = [("rail", net)] if net in SUPPLY_RAILS else []
+            hubs += [("pin", net)] if net in self.pins else []
+            self.required.setdefault(net, []).extend(hubs)
+        incident = {}
+        for net, links in self.links.items():
+            for a, b, var in links:
+                incident.setdefault((net, a), []).append(var)
+                incident.setdefault((net, b), []).append(var)
+        for (net, node), var in sorted(self.use.items(), key=lambda item: (item[0][0], str(item[0][1]))):
+            links = incident.get((net, node), [])
+            if not links:
+                m.Add(var == 0)
+            elif len(self.required.get(net, ())) > 1 or node not in self.required.get(net, ()):
+                m.AddBoolOr(links).OnlyEnforceIf(var)
+        for net, required in self.required.items():
+            if len(required) < 2:
+                continue
+            for hub in required:
+                if hub[0] in ("diff", "rail", "pin"):
+                    links = incident.get((net, hub), [])
+                    if not links:
+                        raise RouteError(self.cell, [net], f"terminal {hub} has no way in")
+                    m.AddBoolOr(links)
+
     def objective(self, spread=None):
         """Wire length, and slot pairs that side-by-side Metal1 pushes apart, at `spread` each"""
         weight = COST["spread"] if spread is None else spread
@@ -523,9 +601,6 @@ class Model:
             self.cost.append(weight * apart)
         m.Minimize(sum(self.cost))
 
-    def solution(self, solver):
-        return self.read(solver.Value)
-
     def read(self, value):
         nets = {net: NetRoute(net) for net in self.order}
         for (net, node), var in self.use.items():
@@ -549,275 +624,6 @@ class Model:
         return Routing(self.grid, nets, list(self.terminals), self.pins)
 
 
-# Negotiated congestion on the same grid
-class Negotiator:
-    """Rip-up and reroute: nets may share nodes at a price that grows until none do
-
-    A net's contact pads, offset diffusion contacts and pin bars keep a halo of nodes that
-    other nets pay for as if they were taken.
-    """
-
-    def __init__(self, cell, grid, terminals, pins, pin_length, order, margin):
-        self.cell = cell
-        self.grid = grid
-        self.terminals = terminals
-        self.pins = tuple(pins)
-        self.pin_length = pin_length
-        self.order = order
-        self.forced = {(POLY,) + node: net for node, net in grid.forced.items()}
-        # a diffusion terminal with one place to be contacted holds it from the start
-        for terminal in terminals:
-            if terminal.kind == "diff" and len(terminal.nodes) == 1:
-                option = terminal.nodes[0]
-                self.forced.setdefault((METAL, option.slot, option.row), terminal.net)
-        self.adjacent = {}
-        for pair in list(grid.metal_edges()) + list(grid.all_poly_edges()) + \
-                [frozenset(((METAL, s, r), (POLY, s, r))) for s, r in grid.contacts]:
-            a, b = tuple(pair)
-            self.adjacent.setdefault(a, []).append(b)
-            self.adjacent.setdefault(b, []).append(a)
-        for node in self.adjacent:
-            self.adjacent[node].sort(key=str)
-        self.windows = {net: self.window(net, margin) for net in order}
-
-    def window(self, net, margin):
-        span = terminal_span(self.grid, self.terminals, net)
-        if span is None:
-            return 0, self.grid.slots - 1
-        low = max(0, span[0] - margin)
-        high = min(self.grid.slots - 1, span[1] + margin)
-        if net in self.pins and high - low < self.pin_length + 2:
-            low = max(0, low - 1)
-            high = min(self.grid.slots - 1, high + 1)
-        return low, high
-
-    def step(self, a, b):
-        if a[0] != b[0]:
-            return 3.0
-        return 1.0 if a[0] == METAL else 1.5
-
-    def price(self, node, net, usage, history, pressure):
-        owner = self.forced.get(node)
-        if owner is not None:
-            return 0.0 if owner == net else None
-        others = sum(count for other, count in usage.get(node, {}).items() if other != net)
-        return history.get(node, 0.0) + pressure * others
-
-    def search(self, net, sources, targets, usage, history, pressure):
-        """Cheapest path from the tree to any target node, inside the net's window"""
-        low, high = self.windows[net]
-        best = {}
-        previous = {}
-        heap = []
-        counter = itertools.count()
-        for node in sorted(sources, key=str):
-            best[node] = 0.0
-            heapq.heappush(heap, (0.0, next(counter), node))
-        while heap:
-            cost, _, node = heapq.heappop(heap)
-            if cost > best[node] + 1e-12:
-                continue
-            if node in targets:
-                path = [node]
-                while path[-1] in previous:
-                    path.append(previous[path[-1]])
-                return cost + targets[node], path[::-1]
-            for other in self.adjacent.get(node, ()):
-                if not low <= other[1] <= high:
-                    continue
-                extra = self.price(other, net, usage, history, pressure)
-                if extra is None:
-                    continue
-                total = cost + self.step(node, other) + extra
-                if total < best.get(other, float("inf")) - 1e-12:
-                    best[other] = total
-                    previous[other] = node
-                    heapq.heappush(heap, (total, next(counter), other))
-        return None
-
-    def route_net(self, net, usage, history, pressure):
-        wire = NetRoute(net)
-        for pair, owner in self.grid.forced_edges.items():
-            if owner == net:
-                a, b = sorted(pair)
-                wire.edges.add(frozenset(((POLY,) + a, (POLY,) + b)))
-        goals = []
-        for terminal in self.terminals:
-            if terminal.net != net:
-                continue
-            if terminal.kind == "gate":
-                goals.append(("gate", {(POLY,) + terminal.nodes[0]: 0.0}, terminal))
-            else:
-                targets = {(METAL, o.slot, o.row): (0.0 if not o.blocks else 0.5) for o in terminal.nodes}
-                goals.append(("diff", targets, terminal))
-        tree = set()
-        if net in SUPPLY_RAILS:
-            # the rail runs under every slot, so each terminal goes to it on its own
-            low, high = self.windows[net]
-            row = 0 if net == "VSS" else self.grid.top
-            rail = {(METAL, slot, row): 0.5 for slot in range(low, high + 1)}
-            for kind, targets, terminal in goals:
-                sources = self.chain(terminal) if kind == "gate" else set(targets)
-                found = self.search(net, sources, rail, usage, history, pressure)
-                if found is None:
-                    return None
-                path = found[1]
-                tree |= sources if kind == "gate" else set()
-                self.add_path(wire, tree, path)
-                self.reached(wire, kind, path[0], terminal)
-                wire.rails.add(path[-1][1])
-            goals = []
-        elif goals:
-            goals.sort(key=lambda goal: (goal[0] != "gate", len(goal[1])))
-            kind, targets, terminal = goals.pop(0)
-            if kind == "gate":
-                tree |= self.chain(terminal)
-            else:
-                node = sorted(targets, key=lambda n: (targets[n], str(n)))[0]
-                tree.add(node)
-                self.reached(wire, kind, node, terminal)
-        while goals:
-            best = None
-            for number, (kind, targets, terminal) in enumerate(goals):
-                if kind == "gate" and set(targets) & tree:
-                    best = ((0.0, [next(iter(set(targets) & tree))]), number)
-                    break
-                found = self.search(net, tree, targets, usage, history, pressure)
-                if found and (best is None or found[0] < best[0][0] - 1e-9):
-                    best = (found, number)
-            if best is None:
-                return None
-            (cost, path), number = best
-            kind, targets, terminal = goals.pop(number)
-            self.add_path(wire, tree, path)
-            if kind == "gate":
-                tree |= self.chain(terminal)
-            self.reached(wire, kind, path[-1], terminal)
-        if net in self.pins and not self.add_pin(wire, tree, usage, history, pressure):
-            return None
-        for node in tree:
-            (wire.metal if node[0] == METAL else wire.poly).add(node[1:])
-        return wire
-
-    @staticmethod
-    def chain(terminal):
-        return {(POLY,) + node for node in terminal.chain}
-
-    def reached(self, wire, kind, node, terminal):
-        if kind == "diff":
-            wire.diffusion.add(next(o for o in terminal.nodes if (METAL, o.slot, o.row) == node))
-
-    def add_path(self, wire, tree, path):
-        for a, b in zip(path, path[1:]):
-            wire.edges.add(frozenset((a, b)))
-            if a[0] != b[0]:
-                wire.contacts.add(a[1:])
-        tree.update(path)
-
-    def add_pin(self, wire, tree, usage, history, pressure):
-        """A run of pin_length slot steps on one row, joined to the tree by the cheapest path"""
-        low, high = self.windows[wire.net]
-        best = None
-        for row in range(len(self.grid.rows)):
-            for first in range(low, high - self.pin_length + 1):
-                run = [(METAL, first + k, row) for k in range(self.pin_length + 1)]
-                prices = [self.price(node, wire.net, usage, history, pressure) for node in run]
-                halo = [(METAL, slot, side) for side in (row - 1, row + 1) if 0 <= side < len(self.grid.rows)
-                        for slot in range(first - 1, first + self.pin_length + 2) if 0 <= slot < self.grid.slots]
-                prices += [self.price(node, wire.net, usage, history, pressure) or 0.0 for node in halo]
-                if None in prices:
-                    continue
-                if tree & set(run):
-                    cost, path = 0.0, []
-                else:
-                    found = self.search(wire.net, tree, {node: 0.0 for node in run}, usage, history, pressure)
-                    if not found:
-                        continue
-                    cost, path = found
-                if not self.pin_fits(wire, tree, path, row, first, halo):
-                    continue
-                key = (cost + sum(prices) + len(run), row, first)
-                if best is None or key < best[0]:
-                    best = (key, run, path, row, first)
-        if best is None:
-            return False
-        _, run, path, row, first = best
-        if path:
-            self.add_path(wire, tree, path)
-        self.add_path(wire, tree, run)
-        wire.pin = (row, first, first + self.pin_length)
-        return True
-
-    def pin_fits(self, wire, tree, path, row, first, halo):
-        """The net's own Metal1 beside its pin only as a riser from the run itself"""
-        edges = set(wire.edges) | {frozenset(pair) for pair in zip(path, path[1:])}
-        nodes = tree | set(path)
-        last = first + self.pin_length
-        pads = set(wire.contacts) | {(o.slot, o.row) for o in wire.diffusion}
-        for node in halo:
-            if node not in nodes:
-                continue
-            riser = frozenset(((METAL, node[1], row), node))
-            if not first <= node[1] <= last or riser not in edges or node[1:] in pads:
-                return False
-            for other in ((METAL, node[1] - 1, node[2]), (METAL, node[1] + 1, node[2])):
-                if frozenset((node, other)) in edges:
-                    return False
-        return True
-
-    def halo(self, wire):
-        """Nodes that the net's pads and pin keep others from"""
-        grid = self.grid
-        nodes = set()
-        for slot, level in padded_nodes(Routing(grid, {wire.net: wire})):
-            for side in (level - 1, level + 1):
-                if (slot, side) in grid.poly and abs(grid.poly_y[side] - grid.poly_y[level]) < grid.padded_close - 1e-9:
-                    nodes.add((POLY, slot, side))
-        for slot, level in wire.poly:
-            for side in (level - 1, level + 1):
-                if (slot, side) in grid.poly and abs(grid.poly_y[side] - grid.poly_y[level]) < grid.close - 1e-9:
-                    nodes.add((POLY, slot, side))
-        for option in wire.diffusion:
-            nodes |= {(METAL, option.slot, row) for row in option.blocks}
-        if wire.pin:
-            row, first, last = wire.pin
-            nodes |= {(METAL, slot, side) for side in (row - 1, row + 1) if 0 <= side < len(grid.rows)
-                      for slot in range(first - 1, last + 2) if 0 <= slot < grid.slots}
-        return nodes - {(METAL,) + n for n in wire.metal} - {(POLY,) + n for n in wire.poly}
-
-    def occupy(self, usage, wire, sign):
-        for node in [(METAL,) + n for n in wire.metal] + [(POLY,) + n for n in wire.poly] + sorted(self.halo(wire)):
-            counts = usage.setdefault(node, {})
-            counts[wire.net] = counts.get(wire.net, 0) + sign
-            if not counts[wire.net]:
-                del counts[wire.net]
-
-    def run(self, rounds):
-        usage = {}
-        history = {}
-        routes = {}
-        for number in range(rounds):
-            pressure = 0.5 * (1.15 ** number)
-            for net in self.order:
-                if net in routes:
-                    self.occupy(usage, routes[net], -1)
-                wire = self.route_net(net, usage, history, pressure)
-                if wire is None:
-                    self.last = routes
-                    return None, [net]
-                routes[net] = wire
-                self.occupy(usage, wire, 1)
-            shared = [node for node, counts in usage.items() if len(counts) > 1]
-            if not shared:
-                return Routing(self.grid, routes, list(self.terminals), self.pins), []
-            for node in shared:
-                history[node] = history.get(node, 0.0) + 1.0
-        left = sorted({net for node, counts in usage.items() if len(counts) > 1 for net in counts})
-        self.last = routes
-        return None, left
-
-
-
 def padded_nodes(routing):
     """GatPoly nodes drawn at the contact pad's height, with their net: contacts, and straps that leave them"""
     padded = {}
@@ -838,14 +644,6 @@ def near_pairs(grid, padded):
             yield slot, a, b, distance
 
 
-def close_gaps(routing):
-    """Join a net's own GatPoly nodes that sit too close to stay apart"""
-    for slot, a, b, distance in near_pairs(routing.grid, padded_nodes(routing)):
-        for wire in routing.nets.values():
-            if (slot, a) in wire.poly and (slot, b) in wire.poly:
-                wire.edges.add(frozenset(((POLY, slot, a), (POLY, slot, b))))
-
-
 def prepare(grid, terminals, pins):
     order = net_order(terminals, grid, pins)
     for node, net in sorted(grid.forced.items()):
@@ -854,58 +652,26 @@ def prepare(grid, terminals, pins):
     return order
 
 
-def negotiate(cell_name, grid, terminals, pins, pin_length=2, margin=3, rounds=30):
-    """Route by negotiated congestion; a failure here proves nothing"""
-    order = prepare(grid, terminals, pins)
-    negotiator = Negotiator(cell_name, grid, terminals, pins, pin_length, order, margin)
-    routing, left = negotiator.run(rounds)
-    if routing is None:
-        error = RouteError(cell_name, left, f"negotiation left nodes shared after {rounds} rounds")
-        error.routes = negotiator.last
-        raise error
-    close_gaps(routing)
-    problems = check(routing)
-    if problems:
-        error = RouteError(cell_name, sorted({net for net, _ in problems}),
-                           "grid check: " + "; ".join(text for _, text in problems[:4]))
-        error.routes = routing.nets
-        raise error
-    routing.status = "negotiated"
-    return routing
-
-
-def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, hint=None, polish=4.0,
-           keep=6, spread=None):
+def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, polish=4.0, keep=6,
+           spread=None):
     """Route with the exact model: routings, a proof that none exists, or a failure as undecided
 
-    The model first looks for any routing within `work` units of deterministic work, and then
-    shortens the one it found within `polish` more. It returns the routing found first and
-    each shorter one after it, at most `keep`, so that the caller can keep the narrowest
-    drawing. A negotiated routing, even one with shared nodes, may be given as a hint.
+    A SAT search with connectivity cuts looks for any routing within `work` thousand
+    conflicts, and then within `polish` thousand more for routings with fewer slot
+    boundaries where Metal1 of two pieces meets side by side. The routing found first and
+    the last ones after it, at most `keep`, are returned, so that the caller can keep the
+    narrowest drawing.
     """
     order = prepare(grid, terminals, pins)
-    model = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
-    model.build()
-    for (net, node), var in sorted(model.use.items(), key=lambda item: (item[0][0], str(item[0][1]))):
-        wire = (hint or {}).get(net)
-        if wire is not None:
-            held = node[1:] in (wire.metal if node[0] == METAL else wire.poly)
-            model.model.AddHint(var, held)
-    status, solver = solve(model, work, seed)
-    if status == cp_model.INFEASIBLE:
+    local = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
+    local.build(tree=False)
+    found = sat.search(local, max(1, round(work * 1000)), round(polish * 1000))
+    if found is False:
         raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement",
                          proved=True)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise RouteError(cell_name, order, f"undecided after {work:g} units of deterministic work")
-    routings = [model.solution(solver)]
-    if polish > 0:
-        model.model.ClearHints()
-        for var in list(model.use.values()) + list(model.edge.values()):
-            model.model.AddHint(var, solver.Value(var))
-        model.objective(spread)
-        found = Collector(model)
-        solve(model, polish, seed, found)
-        routings += found.routings
+    if found is None:
+        raise RouteError(cell_name, order, f"undecided after {work:g} thousand conflicts")
+    routings = [local.read(value) for value in found]
     good = []
     for routing in routings[:1] + routings[1:][-keep + 1:] if keep > 1 else routings[:1]:
         routing.status = "exact"
