@@ -8,5 +8,5 @@ CALL = {
     "pin_length": 3,
     "probe": 100,
     "work": 500,
-    "polish": 150,
+    "polish": 100,
 }

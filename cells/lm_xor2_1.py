@@ -5,5 +5,5 @@ CALL = {
     "widen": 2,
     "probe": 50,
     "work": 500,
-    "polish": 50,
+    "polish": 150,
 }

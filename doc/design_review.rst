@@ -292,3 +292,50 @@ finding came with its failing case; the cases are kept in tests/cases/generator.
      - low
      - Not changed for the first: the sticks are the layout's own source and LVS compares them with the schematic, as the earlier review decided. The message for a fingered device now names its fingers.
      - ``signoff`` lvs, and the fault mux2_select_swap. tests/test_generator_review.py (the fingers message).
+
+Review of the SAT router
+------------------------
+
+The exact search was rebuilt as a SAT search with connectivity by flow and
+minimum cuts, and negotiation was removed from the generator. A reviewer who
+had no part in the change read it against the plan and worked cases with
+scripts of their own: random cells of two to six devices routed by the old
+CP-SAT tree model and by the new search (243 placements gave the same answer,
+and every routing the new search returned passed the grid check), the three
+library cells built twice on two cores, and the descent's routings drawn one by
+one. The pieces that held are the cut clauses, the flow through diffusions and
+pins, the translation of the model into clauses and the determinism of the
+build (byte-equal GDS and LEF).
+
+While building lm_xor2_1 and the cases on the new search, one more fault was
+found in the generator tests, and is recorded here as row 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An inverter with NMOS 0.80 um and PMOS 1.12 um, whose two gate lines end on one GatPoly node, was reported as proved unroutable on its 5-slot placement, which the old model routes. The node was listed twice among the net's hubs, and the flow from the first to the second gave an empty clause.
+     - high
+     - A gate node is listed once among the hubs of its net.
+     - tests/test_generator_review.py (lm_shared_gate_1 routes on its widened placement and builds).
+   * - 2
+     - The 30 CPU-s budget a cell is missed: lm_mux2_1 took 30.8 and 34.2 CPU-s and lm_einvn_1 47.1 and 49.0 CPU-s in two builds on two cores, because a conflict count bounds the search but not the drawing of each kept routing. Memory (under 150 MB) and the 2-minute library budget were met.
+     - medium
+     - Not met. The rows library:budget:lm_mux2_1 and library:budget:lm_einvn_1 stay in signoff/pending with the figures of the last build.
+     - The CPU time that ``leakmux build`` prints for each cell.
+   * - 3
+     - The descent counts a slot boundary as pushed apart only where two nets, or two unjoined pieces of one net, meet side by side; compaction also spaces one net's risers, rail straps and offset pads beside a run. On lm_mux2_1 the descent's 13 routings drew between 5.28 and 7.20 um, the last two reached a count of 0 at 5.76 and 6.24 um, and the narrowest was kept only because it was among the last five.
+     - low
+     - The count stays a stand-in, but twelve routings are now drawn, the first and the last eleven of the descent, so that a narrower one found on the way is not dropped. doc/generator.rst names the limit.
+     - The width that ``leakmux build`` prints; tests/test_generator.py compares each cell's LEF area with its kit neighbour (listed misses).
+   * - 4
+     - A lm_narrow_1 routing from the first SAT search used the output net's GatPoly as a crossing with three gate contacts on neighbouring rows of one slot; the pads, 0.30 um high on the 0.34 um pitch, left a 0.04 um notch between them, which the grid check passed.
+     - high
+     - No two gate contacts may sit on neighbouring rows of one slot, whatever their nets, in the model and in the grid check.
+     - tests/test_generator.py (no notch in any net's GatPoly, lm_narrow_1 among the cells).

@@ -96,19 +96,30 @@ nodes on one row, and its 0.21 um bar keeps the neighbouring rows free over the
 run and one slot beyond each end. Each Metal1 pad takes its M1.c1 endcaps along
 its row. A Metal1 piece of one or two nodes is lengthened along its row to M1.d.
 
-Every placement first goes to an exact model (CP-SAT from OR-Tools, one worker,
-seed 0) for ``probe`` units of deterministic work (1 by default), which proves
-many placements impossible at once. The others are routed by negotiated
-congestion: the nets, ordered by a topological sort of the vertical constraint
-graph with cycles condensed, are routed in turn and may share nodes at a price
-that grows each round, for ``rounds`` rounds (30). A failure there proves
-nothing, so where no placement routes by negotiation, the exact model gets
-``work`` units (20) for each such placement in turn, starting from the last
-negotiated routing. The model returns a routing or a proof that none exists;
-if it does neither within its work, the cell fails as undecided, naming the
-cell and the nets. Every routing passes a grid check (one net a node, every
-terminal joined, every edge a grid edge, the pad and pin spacings) before any
-shape is drawn. No Metal2 is drawn in a cell.
+The search is exact. The routing model (one Boolean a node and an edge of each
+net, the pad, pin and spacing rules as clauses) is built with OR-Tools' model
+builder and handed to a SAT solver (CaDiCaL through python-sat) as clauses.
+Connectivity is added in two ways: each net sends one unit of flow from its
+first terminal to every other one, on edges that it uses, and whenever the
+solver returns an assignment in which a net still falls into pieces, a minimum
+cut around each piece becomes a new clause. The solver either finds a routing
+in which every net is one piece, or proves that none exists on this placement,
+or runs out of its conflict budget. Budgets are counts, never seconds:
+``probe`` thousand conflicts for each placement (50 by default) and, where no
+placement routes, ``work`` thousand (500) for each undecided one in turn. An
+undecided search is a failure that names the cell and the nets, never a pass.
+
+The first routing found is rarely the narrowest. The solver then looks, within
+``polish`` thousand more conflicts (50), for routings with fewer slot
+boundaries where Metal1 of two pieces meets side by side, because each such
+boundary pushes the slots apart in compaction. The first routing and the last
+few after it are drawn, and the narrowest drawing is kept. Placements and their
+widened copies (``widen`` slot pairs added in the middle) are tried narrowest
+first, and the first that routes is drawn.
+
+Every routing passes a grid check (one net a node, every terminal joined,
+every edge a grid edge, the pad and pin spacings) before any shape is drawn.
+No Metal2 is drawn in a cell.
 
 Compaction and pins
 -------------------
@@ -137,9 +148,12 @@ OBS. Ports are written in the schematic's order. After a layout change, run
 Limits
 ------
 
-The exact model takes tens of CPU seconds for a cell of twelve devices, and it
-is what routes lm_einvn_1, so that cell misses the budget of 30 CPU-s a cell.
-The negotiated router does not know the spacing rules of a net to its own pads,
-so many of its routings fail the grid check and go to the exact model.
+The narrowest routing is searched for by a stand-in, the count of slot
+boundaries where Metal1 of two pieces meets side by side, not by the width
+itself, so a larger ``polish`` budget can give a narrower cell or not (for
+lm_einvn_1, 12 sites with 50 thousand conflicts, 10 with 150 thousand). The
+solver cannot prove quickly that more nets must cross a column than it has
+rows, so an over-full placement ends undecided rather than proved, whatever its
+budget.
 signoff/pending lists each cell whose width, CPU time or memory misses its
 budget, and each router case that does not route.

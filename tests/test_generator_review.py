@@ -157,3 +157,17 @@ def test_sticks_naming_a_fingered_device_say_so():
         place.from_sticks(cell, sticks)
     print(caught.value)
     assert f"names {parent}, which is drawn as fingers" in str(caught.value)
+
+
+# Review of the SAT router, fault 1: two gate terminals of one net on one node are one hub
+def test_gate_lines_ending_on_one_node_route(rules):
+    cell = read_cdl(CASES / "lm_shared_gate_1.cdl", "lm_shared_gate_1")
+    placement = next(iter(place.candidates(place.expand(cell, None), keep=1)))
+    placement = placement.insert(2 * ((placement.slots // 2) // 2))
+    grid, terminals, pins = draw.grid_of(rules, cell, placement, draw.geometry(rules))
+    ends = [terminal.nodes[0] for terminal in terminals if terminal.net == "A" and terminal.kind == "gate"]
+    print(f"gate terminals of A end on {ends}")
+    assert len(ends) == 2 and ends[0] == ends[1]
+    routings = route.decide(cell.name, grid, terminals, pins, work=50, polish=0)
+    assert routings and not route.check(routings[0])
+    assert draw.generate(rules, cell).width > 0

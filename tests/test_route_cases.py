@@ -39,13 +39,13 @@ def miss(case, reason):
 
 
 CASE_LIST = [
-    miss("lm_xor2_case", "the 13-slot placement is proved unroutable and the 17-slot one is undecided "
-                         "after 20 units of exact-model work (93 CPU-s)"),
+    "lm_xor2_case",
     "lm_mux2x2_case",
     "lm_ebufn_case",
-    miss("lm_mux4_case", "both placements undecided after 3 units of exact-model work (75 CPU-s)"),
-    miss("lm_saff_case", "both placements undecided after 3 units of exact-model work (57 CPU-s)"),
-    miss("lm_einvn_stack_case", "both placements undecided after 3 units of exact-model work (38 CPU-s)"),
+    miss("lm_mux4_case", "the 35-slot placement is proved unroutable and the 45-slot one is undecided after "
+                         "60 thousand conflicts (50 CPU-s)"),
+    miss("lm_saff_case", "the 31- and 37-slot placements are undecided after 20 thousand conflicts each (26 CPU-s)"),
+    "lm_einvn_stack_case",
     "lm_tie_vdd_case",
     "lm_tie_vss_case",
 ]

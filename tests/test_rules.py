@@ -419,9 +419,13 @@ def test_m1b_step_changes_the_pitch(rules, step):
 SMALL_CELL = "lm_inverter_1"
 SMALL_CASES = Path(__file__).parent / "cases" / "generator"
 
+# A cut rule changes a GDS only where it binds: Cnt.f sets the contact pitch beside the wide
+# step of lm_widestep_1, while the routing of lm_inverter_1 puts Metal1 side by side there.
+CUT_CELLS = {"Cnt.f": "lm_widestep_1", "M1.b": SMALL_CELL}
 
-def write_small(rules, path):
-    layout = cli.layout_of(SMALL_CELL, rules, SMALL_CASES)
+
+def write_small(rules, path, cell=SMALL_CELL):
+    layout = cli.layout_of(cell, rules, SMALL_CASES)
     lef.write_gds(rules, layout, path)
     return path.read_bytes()
 
@@ -437,11 +441,14 @@ def test_gds_repeats(rules, small_gds, tmp_path):
     assert again == small_gds
 
 
-@pytest.mark.parametrize("name", ["Cnt.f", "M1.b"])
-def test_spacing_cut_changes_gds(rules, small_gds, tmp_path, name):
+@pytest.mark.parametrize("name", sorted(CUT_CELLS))
+def test_spacing_cut_changes_gds(rules, tmp_path, name):
+    cell = CUT_CELLS[name]
     cut = rules.with_rule(name, round(rules.value(name) - rules.grid, 4))
     assert cut.value(name) == pytest.approx(rules.value(name) - 0.005, abs=TOLERANCE)
-    assert write_small(cut, tmp_path / f"{SMALL_CELL}.gds") != small_gds
+    before = write_small(rules, tmp_path / f"{cell}.gds", cell)
+    after = write_small(cut, tmp_path / f"{cell}_cut.gds", cell)
+    assert after != before, f"cutting {name} by one grid step leaves {cell} unchanged"
 
 
 # Bad inputs

@@ -29,11 +29,11 @@ def listed_cells():
 
 
 CALL_TYPES = {"order": dict, "fingers": dict, "placements": int, "builds": int, "pin_length": int,
-              "probe": (int, float), "work": (int, float), "polish": (int, float), "spread": int,
+              "probe": (int, float), "work": (int, float), "polish": (int, float),
               "widen": int, "split": bool}
 CALL_TYPE_NAMES = {key: "a dictionary" if kind is dict else "true or false" if kind is bool
                    else "a whole number" if kind is int else "a number" for key, kind in CALL_TYPES.items()}
-COUNTS = {"placements": 1, "builds": 1, "pin_length": 1, "probe": 0, "work": 0, "polish": 0, "spread": 0,
+COUNTS = {"placements": 1, "builds": 1, "pin_length": 1, "probe": 0, "work": 0, "polish": 0,
           "widen": 0}
 
 
@@ -57,7 +57,7 @@ def generator_call(cell, folder=None):
     return call
 
 
-CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "polish", "spread", "widen",
+CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "polish", "widen",
              "split"}
 
 

@@ -1,6 +1,5 @@
 """Cell assembly and compaction"""
 
-import itertools
 import math
 import time
 from dataclasses import dataclass, field
@@ -690,7 +689,7 @@ def diffusion(rules, placement, row, first, last, x, geo, contacts):
 
 
 def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pin_length=2,
-             probe=1.0, work=20.0, polish=4.0, spread=None, widen=1, split=None, log=None):
+             probe=50.0, work=500.0, polish=50.0, widen=1, split=None, log=None):
     """Place, route and draw a cell
 
     The kept placements and their widened copies are tried narrowest first, the placer's
@@ -738,8 +737,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
             failures.append(error)
             continue
         try:
-            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=probe, polish=polish,
-                                    spread=spread)
+            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=probe, polish=polish)
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))
@@ -751,8 +749,7 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
             return layout
     for placement, grid, terminals, pins in undecided:
         try:
-            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, polish=polish,
-                                    spread=spread)
+            routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, polish=polish)
         except route.RouteError as error:
             failures.append(error)
             note(placement, str(error))

@@ -12,8 +12,6 @@ METAL = "m"
 POLY = "p"
 SUPPLY_RAILS = ("VSS", "VDD")
 
-# integer weights of the objective
-COST = {"metal": 2, "poly": 3, "contact": 4, "diffusion": 1, "rail": 1, "spread": 6}
 
 
 class RouteError(RuntimeError):
@@ -203,7 +201,6 @@ class Model:
         self.diff = {}       # (net, terminal index, Contact) -> bool
         self.rail = {}       # (net, slot) -> bool
         self.run = {}        # (net, row, first) -> bool
-        self.cost = []
 
     def window(self, net):
         span = terminal_span(self.grid, self.terminals, net)
@@ -216,8 +213,8 @@ class Model:
             low = max(0, high - self.pin_length)
         return low, high
 
-    def build(self, tree=True):
-        """The model; a tree of depths joins each net, or with tree=False only local links that cuts complete"""
+    def build(self):
+        """The model: nodes, edges and the rules of the drawn shapes, with local links that cuts complete"""
         grid = self.grid
         m = self.model
         self.windows = {net: self.window(net) for net in self.order}
@@ -261,7 +258,6 @@ class Model:
                 var = m.NewBoolVar("")
                 self.diff[terminal.net, index, option] = var
                 m.AddImplication(var, self.use[terminal.net, node])
-                self.cost.append(COST["diffusion"] * var)
         for net in self.order:
             if net not in SUPPLY_RAILS:
                 continue
@@ -271,7 +267,6 @@ class Model:
                 var = m.NewBoolVar("")
                 self.rail[net, slot] = var
                 m.AddImplication(var, self.use[net, (METAL, slot, row)])
-                self.cost.append(COST["rail"] * var)
         for net in self.pins:
             low, high = self.windows[net]
             runs = []
@@ -292,10 +287,7 @@ class Model:
         self.exclusive()
         self.pads()
         self.blocks()
-        if tree:
-            self.connect()
-        else:
-            self.connect_locally()
+        self.connect_locally()
 
     def users(self, node):
         return [(net, self.use[net, node]) for net in self.order if (net, node) in self.use]
@@ -335,6 +327,16 @@ class Model:
                 var = m.NewBoolVar("")
                 m.AddMaxEquality(var, reasons)
                 self.padded[slot, level] = var
+
+        # two pads one row apart leave a notch under Gat.b between them, whatever their nets
+        for slot, row in sorted(grid.contacts):
+            if (slot, row + 1) in grid.contacts:
+                for first in self.order:
+                    below = self.contact_var(first, slot, row)
+                    for second in self.order:
+                        above = self.contact_var(second, slot, row + 1)
+                        if below is not None and above is not None:
+                            m.AddBoolOr([below.Not(), above.Not()])
 
         # poly nodes too close for Gat.b must be one net and joined
         for slot, a, b, distance in grid.close_pairs():
@@ -417,87 +419,6 @@ class Model:
                         if along is not None:
                             m.AddBoolOr([var.Not(), along.Not()])
 
-    def connect(self):
-        """Each net a tree: every used node has one parent, at a smaller depth, back to a root"""
-        m = self.model
-        for net in self.order:
-            arcs = []       # (tail, head, bool)
-            for (owner, pair), var in self.edge.items():
-                if owner != net:
-                    continue
-                a, b = sorted(pair)
-                forward, backward = m.NewBoolVar(""), m.NewBoolVar("")
-                m.Add(forward + backward == var)
-                arcs += [(a, b, forward), (b, a, backward)]
-            hubs = []
-            for index, terminal in enumerate(self.terminals):
-                if terminal.net != net:
-                    continue
-                if terminal.kind == "gate":
-                    node = (POLY,) + terminal.nodes[0]
-                    if (net, node) not in self.use:
-                        raise RouteError(self.cell, [net], f"gate terminal {node} lies outside the net's grid")
-                    m.Add(self.use[net, node] == 1)
-                    hubs.append(node)
-                    continue
-                hub = ("diff", index)
-                hubs.append(hub)
-                for option in terminal.nodes:
-                    node = (METAL, option.slot, option.row)
-                    towards, away = m.NewBoolVar(""), m.NewBoolVar("")
-                    m.Add(towards + away == self.diff[net, index, option])
-                    arcs += [(node, hub, towards), (hub, node, away)]
-            if net in SUPPLY_RAILS:
-                hub = ("rail", net)
-                row = 0 if net == "VSS" else self.grid.top
-                for (owner, slot), var in self.rail.items():
-                    if owner == net:
-                        arcs.append((hub, (METAL, slot, row), var))
-                hubs.insert(0, hub)
-            if net in self.pins:
-                hub = ("pin", net)
-                hubs.append(hub)
-                for (owner, row, first), var in self.run.items():
-                    if owner == net:
-                        arcs.append(((METAL, first, row), hub, var))
-            if not hubs:
-                raise RouteError(self.cell, [net], "the net has no terminal")
-            root = hubs[0]
-            size = sum(1 for (owner, _) in self.use if owner == net) + len(hubs)
-            depth = {}
-            incoming = {}
-            outgoing = {}
-            for tail, head, var in arcs:
-                incoming.setdefault(head, []).append(var)
-                outgoing.setdefault(tail, []).append(var)
-                for node in (tail, head):
-                    if node not in depth:
-                        depth[node] = m.NewIntVar(0, size, "")
-                m.Add(depth[head] >= depth[tail] + 1).OnlyEnforceIf(var)
-            m.Add(depth[root] == 0) if root in depth else None
-            for (owner, node), var in self.use.items():
-                if owner != net or node == root:
-                    continue
-                parents = incoming.get(node, [])
-                if not parents:
-                    m.Add(var == 0)
-                    continue
-                m.Add(sum(parents) == var)
-            for hub in hubs:
-                if hub == root:
-                    for var in incoming.get(hub, []):
-                        m.Add(var == 0)
-                    continue
-                if hub[0] in ("diff", "pin"):
-                    # a diffusion or a pin is an end of the tree, never a way through
-                    for var in outgoing.get(hub, []):
-                        m.Add(var == 0)
-                parents = incoming.get(hub, [])
-                if not parents:
-                    raise RouteError(self.cell, [net], f"terminal {hub} has no way in")
-                if hub[0] in ("diff", "pin"):
-                    m.Add(sum(parents) == 1)
-
     def side_by_side(self):
         """For each slot boundary, the Metal1 node pairs on one row that would meet side by side
 
@@ -530,7 +451,9 @@ class Model:
                 if (net, node) not in self.use:
                     raise RouteError(self.cell, [net], f"gate terminal {node} lies outside the net's grid")
                 m.Add(self.use[net, node] == 1)
-                self.required.setdefault(net, []).append(node)
+                # the NMOS and PMOS lines of one column may end on one node, which is one hub
+                if node not in self.required.setdefault(net, []):
+                    self.required[net].append(node)
                 continue
             hub = ("diff", index)
             self.required.setdefault(net, []).append(hub)
@@ -570,36 +493,6 @@ class Model:
                     if not links:
                         raise RouteError(self.cell, [net], f"terminal {hub} has no way in")
                     m.AddBoolOr(links)
-
-    def objective(self, spread=None):
-        """Wire length, and slot pairs that side-by-side Metal1 pushes apart, at `spread` each"""
-        weight = COST["spread"] if spread is None else spread
-        grid = self.grid
-        m = self.model
-        lines = {frozenset(((POLY,) + a, (POLY,) + b)) for a, b in map(sorted, grid.forced_edges)}
-        for (net, pair), var in self.edge.items():
-            kinds = {node[0] for node in pair}
-            if kinds == {METAL}:
-                self.cost.append(COST["metal"] * var)
-            elif kinds == {POLY}:
-                if pair not in lines:
-                    self.cost.append(COST["poly"] * var)
-            else:
-                self.cost.append(COST["contact"] * var)
-
-        # Metal1 of two pieces side by side on a row pushes the slots apart
-        for slot in range(grid.slots - 1):
-            apart = m.NewBoolVar("")
-            for row in range(len(grid.rows)):
-                left = [var for _, var in self.users((METAL, slot, row))]
-                right = [var for _, var in self.users((METAL, slot + 1, row))]
-                if not left or not right:
-                    continue
-                pair = frozenset(((METAL, slot, row), (METAL, slot + 1, row)))
-                joined = [var for (net, edge), var in self.edge.items() if edge == pair]
-                m.Add(apart >= sum(left) + sum(right) - 1 - sum(joined))
-            self.cost.append(weight * apart)
-        m.Minimize(sum(self.cost))
 
     def read(self, value):
         nets = {net: NetRoute(net) for net in self.order}
@@ -652,8 +545,7 @@ def prepare(grid, terminals, pins):
     return order
 
 
-def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, seed=0, polish=4.0, keep=6,
-           spread=None):
+def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=500.0, polish=50.0, keep=12):
     """Route with the exact model: routings, a proof that none exists, or a failure as undecided
 
     A SAT search with connectivity cuts looks for any routing within `work` thousand
@@ -664,7 +556,7 @@ def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, 
     """
     order = prepare(grid, terminals, pins)
     local = Model(cell_name, grid, terminals, pins, pin_length, order, margin)
-    local.build(tree=False)
+    local.build()
     found = sat.search(local, max(1, round(work * 1000)), round(polish * 1000))
     if found is False:
         raise RouteError(cell_name, order, "the exact model proves that no routing exists on this placement",
@@ -679,29 +571,50 @@ def decide(cell_name, grid, terminals, pins, pin_length=2, margin=3, work=20.0, 
         if problems:
             raise RouteError(cell_name, sorted({net for net, _ in problems}),
                              "grid check: " + "; ".join(text for _, text in problems[:4]))
-        good.append(routing)
+        trimmed = trim(routing)
+        good.append(routing if check(trimmed) else trimmed)
     return good
 
 
-class Collector(cp_model.CpSolverSolutionCallback):
-    """Every routing that the search finds, in order"""
+def trim(routing):
+    """A copy of the routing without the dead ends that lead to no terminal
 
-    def __init__(self, model):
-        super().__init__()
-        self.model = model
-        self.routings = []
-
-    def on_solution_callback(self):
-        self.routings.append(self.model.read(self.Value))
-
-
-def solve(model, work, seed, callback=None):
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_deterministic_time = work
-    solver.parameters.linearization_level = 0
-    return solver.Solve(model.model, callback), solver
+    A SAT routing may keep branches that no terminal needs. Each end that is not a gate
+    line, a terminal's contact, a rail strap or a pin run is removed until none is left.
+    """
+    grid = routing.grid
+    nets = {}
+    for net, wire in routing.nets.items():
+        kept = set()
+        for slot, level in wire.poly:
+            if grid.forced.get((slot, level)) == net:
+                kept.add((POLY, slot, level))
+        for terminal in routing.terminals:
+            if terminal.net == net and terminal.kind == "gate":
+                kept.add((POLY,) + terminal.nodes[0])
+        kept |= {(METAL, option.slot, option.row) for option in wire.diffusion}
+        row = 0 if net == "VSS" else grid.top
+        kept |= {(METAL, slot, row) for slot in wire.rails}
+        if wire.pin:
+            kept |= {(METAL, slot, wire.pin[0]) for slot in range(wire.pin[1], wire.pin[2] + 1)}
+        nodes = {(METAL,) + node for node in wire.metal} | {(POLY,) + node for node in wire.poly}
+        edges = set(wire.edges)
+        while True:
+            degree = {node: 0 for node in nodes}
+            for pair in edges:
+                for node in pair:
+                    degree[node] += 1
+            ends = sorted(node for node in nodes if node not in kept and degree[node] <= 1)
+            if not ends:
+                break
+            nodes -= set(ends)
+            edges = {pair for pair in edges if not pair & set(ends)}
+        nets[net] = NetRoute(net, {node[1:] for node in nodes if node[0] == METAL},
+                             {node[1:] for node in nodes if node[0] == POLY}, edges,
+                             {(slot, row) for slot, row in wire.contacts
+                              if frozenset(((METAL, slot, row), (POLY, slot, row))) in edges},
+                             set(wire.diffusion), set(wire.rails), wire.pin)
+    return Routing(grid, nets, list(routing.terminals), routing.pins, routing.status)
 
 
 # Grid check, apart from the model
@@ -781,6 +694,11 @@ def check(routing):
                 problems.append((net, f"{other} on row {side} at slot {slot} is too close to pin {net}"))
 
     # GatPoly spacing within a slot
+    held = {(slot, row): net for net, wire in routing.nets.items() for slot, row in wire.contacts}
+    for (slot, row), net in sorted(held.items()):
+        if (slot, row + 1) in held:
+            problems.append((net, f"gate contacts of {net} and {held[slot, row + 1]} at slot {slot} rows {row} "
+                                  f"and {row + 1} leave a notch between their pads"))
     padded = padded_nodes(routing)
     for slot, a, b, distance in near_pairs(grid, padded):
         first, second = owner.get((POLY, slot, a)), owner.get((POLY, slot, b))

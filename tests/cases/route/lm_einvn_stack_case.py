@@ -1,10 +1,9 @@
 # lm_einvn_stack_case generator call
-# Two placements, a smaller budget and no widening keep this case under a minute of CPU
-# time. With four placements and work 5 it took 90 to 140 CPU-s and still found no routing.
+# The 15-slot placement routes within the work budget. Widening is off to bound the CPU
+# time.
 CALL = {
     "placements": 2,
-    "rounds": 10,
     "probe": 1,
-    "work": 3,
+    "work": 300,
     "widen": 0,
 }

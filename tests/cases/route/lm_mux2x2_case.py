@@ -1,10 +1,9 @@
 # lm_mux2x2_case generator call
-# The exact model gets 20 units on each of two placements, because with 5 units on each
-# of four it leaves every placement undecided. Widening is off to bound the CPU time.
+# The placer keeps one placement, which routes within the work budget. Widening is off to
+# bound the CPU time.
 CALL = {
     "placements": 2,
-    "rounds": 20,
     "probe": 1,
-    "work": 20,
+    "work": 300,
     "widen": 0,
 }

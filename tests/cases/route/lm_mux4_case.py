@@ -1,10 +1,10 @@
 # lm_mux4_case generator call
-# Two placements, a smaller budget and no widening keep this case under a minute of CPU
-# time. With four placements and work 5 it took 180 to 280 CPU-s and still found no routing.
+# Two placements and no widening keep this case near 50 CPU-s. The 35-slot placement is
+# proved unroutable, and the 45-slot one is still undecided after two million conflicts
+# (555 CPU-s).
 CALL = {
     "placements": 2,
-    "rounds": 10,
     "probe": 1,
-    "work": 3,
+    "work": 60,
     "widen": 0,
 }

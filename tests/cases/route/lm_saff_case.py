@@ -1,10 +1,10 @@
 # lm_saff_case generator call
-# Two placements, a smaller budget and no widening keep this case under a minute of CPU
-# time. With four placements and work 5 it took 150 to 230 CPU-s and still found no routing.
+# Two placements, a small budget and no widening keep this case near 30 CPU-s. The
+# 31-slot placement is proved unroutable with 200 thousand conflicts (80 CPU-s for the
+# case), and the 37-slot one is still undecided after two million (476 CPU-s).
 CALL = {
     "placements": 2,
-    "rounds": 10,
     "probe": 1,
-    "work": 3,
+    "work": 20,
     "widen": 0,
 }

@@ -1,10 +1,9 @@
 # lm_xor2_case generator call
-# The exact model gets 20 units on each of two placements, because with 5 units on each
-# of four it leaves every placement undecided. Widening is off to bound the CPU time.
+# The 13-slot placement is proved unroutable, and the 17-slot one routes within the work
+# budget. Widening is off to bound the CPU time.
 CALL = {
     "placements": 2,
-    "rounds": 20,
     "probe": 1,
-    "work": 20,
+    "work": 600,
     "widen": 0,
 }
