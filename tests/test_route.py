@@ -152,6 +152,18 @@ def run_beside_offset_pad(routing):
     wire.edges |= line(METAL, [(4, 0), (4, 1), (3, 1)])
 
 
+def stacked_pad(routing):
+    # a second gate contact of g one row above its first leaves a notch between the pads
+    band = routing.grid.band
+    routing.grid.contacts.add((1, band + 1))
+    wire = routing.nets["g"]
+    wire.metal.add((1, band + 1))
+    wire.poly.add((1, band + 1))
+    wire.contacts.add((1, band + 1))
+    wire.edges |= {frozenset(((POLY, 1, band), (POLY, 1, band + 1))),
+                   frozenset(((POLY, 1, band + 1), (METAL, 1, band + 1)))}
+
+
 FAULTS = [
     pytest.param(share_node, "g", ["g and d share ('m', 2, 3)"], id="two-nets-on-a-node"),
     pytest.param(split_net, "d", ["d is not in one piece"], id="disconnected-net"),
@@ -168,6 +180,8 @@ FAULTS = [
                  id="gate-contact-off-own-nodes"),
     pytest.param(run_beside_offset_pad, "d", ["offset contact of d at slot 4 meets d on row 1"],
                  id="run-beside-offset-pad"),
+    pytest.param(stacked_pad, "g", ["gate contacts of g and g at slot 1", "leave a notch between their pads"],
+                 id="stacked-gate-pads"),
 ]
 
 
@@ -202,6 +216,38 @@ def test_plant_clear_of_pads_and_pins_passes(rules, geo, plant):
     plant(routing)
     print(f"{plant.__name__}:")
     assert problems_of(routing) == []
+
+
+# dead ends
+def test_trim_drops_a_dead_end_and_keeps_every_terminal(rules, geo):
+    routing = checked_routing(rules, geo)
+    wire = routing.nets["d"]
+    wire.metal |= {(2, 1), (1, 1)}
+    wire.edges |= line(METAL, [(2, 0), (2, 1), (1, 1)])
+    assert problems_of(routing) == []
+    trimmed = route.trim(routing)
+    print(f"d before: {sorted(wire.metal)}; after: {sorted(trimmed.nets['d'].metal)}")
+    assert trimmed.nets["d"].metal == {(slot, 0) for slot in range(5)}
+    assert trimmed.nets["d"].diffusion == wire.diffusion
+    for net in ("g", "k"):
+        before, after = routing.nets[net], trimmed.nets[net]
+        assert (after.metal, after.poly, after.edges, after.contacts, after.pin) == \
+            (before.metal, before.poly, before.edges, before.contacts, before.pin)
+    assert problems_of(trimmed) == []
+
+
+def test_trim_drops_a_gate_contact_that_leads_nowhere(rules, geo):
+    routing = checked_routing(rules, geo)
+    band = geo["band"]
+    routing.grid.contacts.add((3, band - 2))
+    wire = routing.nets["k"]
+    wire.poly.add((3, band - 2)) if (3, band - 2) not in wire.poly else None
+    wire.metal.add((3, band - 2))
+    wire.contacts.add((3, band - 2))
+    wire.edges.add(frozenset(((POLY, 3, band - 2), (METAL, 3, band - 2))))
+    trimmed = route.trim(routing)
+    assert trimmed.nets["k"].contacts == set() and trimmed.nets["k"].metal == set()
+    assert trimmed.nets["k"].poly == routing.nets["k"].poly
 
 
 # small channels with known answers

@@ -18,6 +18,10 @@ from leakmux.layout.route import METAL, POLY
 from leakmux.netlist import SUPPLIES, NetlistError, read_cdl
 
 CASES = Path(__file__).parent / "cases" / "route"
+CELLS = Path(__file__).parent.parent / "cells"
+
+# The library's own cells, from their schematics in cells/; a call in CASES overrides theirs.
+LIBRARY_CASES = ("lm_xor2_1", "lm_saff_1")
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 NEIGHBOURS = {
@@ -29,6 +33,8 @@ NEIGHBOURS = {
     "lm_einvn_stack_case": "sg13g2_einvn_2",
     "lm_tie_vdd_case": "sg13g2_inv_1",
     "lm_tie_vss_case": "sg13g2_inv_1",
+    "lm_xor2_1": "sg13g2_xor2_1",
+    "lm_saff_1": "sg13g2_dfrbp_1",
 }
 
 TIED = {"lm_tie_vdd_case": "VDD", "lm_tie_vss_case": "VSS"}
@@ -48,6 +54,8 @@ CASE_LIST = [
     "lm_einvn_stack_case",
     "lm_tie_vdd_case",
     "lm_tie_vss_case",
+    "lm_xor2_1",
+    miss("lm_saff_1", "its two best placements (41 and 47 slots) are undecided after 20 thousand conflicts each (68 CPU-s)"),
 ]
 
 
@@ -106,8 +114,9 @@ def build_case(case):
     result = {"case": case, "error": None}
     try:
         rules = rule_table.load()
-        call = cli.generator_call(case, CASES)
-        netlist = read_cdl(CASES / f"{case}.cdl", case)
+        own = case in LIBRARY_CASES and not (CASES / f"{case}.py").is_file()
+        call = cli.generator_call(case, CELLS if own else CASES)
+        netlist = read_cdl((CELLS if case in LIBRARY_CASES else CASES) / f"{case}.cdl", case)
         print(f"  {case}: " + ", ".join(f"{key}={value}" for key, value in sorted(call.items())), flush=True)
         layout = draw.generate(rules, netlist, log=lambda text: print(f"  {text}", flush=True), **call)
         result.update(

@@ -1,0 +1,8 @@
+# lm_saff_1 router case: the flip-flop's own schematic on the placer's two best placements
+# A budget this small keeps the case to about a minute; larger ones were undecided too.
+CALL = {
+    "placements": 2,
+    "probe": 20,
+    "work": 20,
+    "widen": 0,
+}
