@@ -307,8 +307,9 @@ one. The pieces that held are the cut clauses, the flow through diffusions and
 pins, the translation of the model into clauses and the determinism of the
 build (byte-equal GDS and LEF).
 
-While building lm_xor2_1 and the cases on the new search, one more fault was
-found in the generator tests, and is recorded here as row 4.
+While building lm_xor2_1 and the cases on the new search, three more faults
+were found, one by the generator tests and two while the router cases were
+tuned. They are recorded here as rows 4 to 6.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +340,13 @@ found in the generator tests, and is recorded here as row 4.
      - high
      - No two gate contacts may sit on neighbouring rows of one slot, whatever their nets, in the model and in the grid check.
      - tests/test_generator.py (no notch in any net's GatPoly, lm_narrow_1 among the cells).
+   * - 5
+     - The same call routed differently from one run to the next: on the 15-slot placement of lm_ebufn_case the search took 33, 66 or 102 thousand conflicts for hash seeds 1 to 3, and two runs of lm_mux2x2_case drew 16 and 14 sites. The model took each edge's two ends from a frozenset in hash order, so the order of its implications followed the hash seed.
+     - medium
+     - The two ends are sorted.
+     - tests/test_sat.py (the clauses are the same under hash seeds 1, 2 and 3; each fault was put back alone and the test failed).
+   * - 6
+     - The flow clauses were written in the order of a set of nodes, with the same effect as row 5.
+     - medium
+     - The nodes are taken in a fixed order.
+     - tests/test_sat.py, as row 5.

@@ -2,6 +2,9 @@
 
 import pytest
 
+from leakmux import rules as rule_table
+from leakmux.layout import draw
+
 
 def pytest_configure(config):
     config.addinivalue_line(
@@ -16,3 +19,13 @@ def pytest_collection_modifyitems(items):
         marker = item.get_closest_marker("miss")
         if marker:
             item.add_marker(pytest.mark.xfail(reason=marker.args[0], strict=True))
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return rule_table.load()
+
+
+@pytest.fixture(scope="session")
+def geo(rules):
+    return draw.geometry(rules)

@@ -10,7 +10,7 @@ import gdstk
 import networkx as nx
 import pytest
 
-from leakmux import ROOT, cli, rules as rule_table
+from leakmux import ROOT, cli
 from leakmux.layout import draw, lef, place, route
 from leakmux.layout.primitives import Shape
 from leakmux.netlist import NetlistError, read_cdl
@@ -34,16 +34,6 @@ CASE_CALLS = {
     "lm_tie_vss_case": (ROUTE_CASES / "lm_tie_vss_case.cdl", {}),
 }
 BUILT = LIBRARY + sorted(CASE_CALLS)
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def geo(rules):
-    return draw.geometry(rules)
 
 
 def schematic(cell):

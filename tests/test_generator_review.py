@@ -7,17 +7,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from leakmux import cli, rules as rule_table
+from leakmux import cli
 from leakmux.layout import draw, place, route
 from leakmux.netlist import NetlistError, read_cdl
 
 CASES = Path(__file__).parent / "cases" / "generator"
 TOLERANCE = 1e-4
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
 
 
 @pytest.fixture(scope="module")

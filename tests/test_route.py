@@ -6,22 +6,12 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
-from leakmux import ROOT, rules as rule_table
+from leakmux import ROOT
 from leakmux.layout import draw, place, route
 from leakmux.netlist import read_cdl
 
 CASES = Path(__file__).parent / "cases" / "route"
 METAL, POLY = route.METAL, route.POLY
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def geo(rules):
-    return draw.geometry(rules)
 
 
 # hand-made grids on the rule table's rows

@@ -60,11 +60,6 @@ CASE_LIST = [
 
 
 @pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
 def ledger():
     entries = []
     yield entries

@@ -113,11 +113,6 @@ def drc_rules(pdk_root):
     return json.loads(kit_file(pdk_root, DECK_JSON).read_text())["drc_rules"]
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
 # Rule values against the kit
 
 def test_table_matches_kit(drc_rules):

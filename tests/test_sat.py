@@ -12,22 +12,11 @@ from ortools.sat.python import cp_model
 from pysat.formula import IDPool
 from pysat.solvers import Solver
 
-from leakmux import rules as rule_table
-from leakmux.layout import draw, route, sat
+from leakmux.layout import route, sat
 from leakmux.layout.route import METAL
 from test_route import crossing_channel
 
 CASES = Path(__file__).parent / "cases" / "route"
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def geo(rules):
-    return draw.geometry(rules)
 
 
 # clauses against CP-SAT on every assignment
