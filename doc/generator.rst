@@ -91,7 +91,8 @@ Gates tied to a rail are routed to it like any other terminal.
 
 The grid also holds what the drawn shapes need. A contact pad is 0.30 um of
 GatPoly, so another net's GatPoly may not use the next level in that slot, and
-the net's own GatPoly there must join the pad. A pin takes a run of three
+the net's own GatPoly there must join the pad. Two pads on neighbouring rows of
+one slot would leave a 0.04 um notch between them, so only one may sit there. A pin takes a run of three
 nodes on one row, and its 0.21 um bar keeps the neighbouring rows free over the
 run and one slot beyond each end. Each Metal1 pad takes its M1.c1 endcaps along
 its row. A Metal1 piece of one or two nodes is lengthened along its row to M1.d.
@@ -116,6 +117,9 @@ boundary pushes the slots apart in compaction. The first routing and the last
 few after it are drawn, and the narrowest drawing is kept. Placements and their
 widened copies (``widen`` slot pairs added in the middle) are tried narrowest
 first, and the first that routes is drawn.
+
+A SAT routing may keep branches that lead to no terminal, so dead ends are
+trimmed from each routing before it is drawn.
 
 Every routing passes a grid check (one net a node, every terminal joined,
 every edge a grid edge, the pad and pin spacings) before any shape is drawn.
