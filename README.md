@@ -21,7 +21,7 @@ make library
 make test
 ```
 
-`make library` creates the virtual environment in build/venv, installs the package in it, and runs `leakmux build`, which builds every cell listed in signoff/leakmux.toml, two at a time, and prints each cell's width, CPU time and peak memory. GDS goes to build/gds and LEF to build/lef. To build only some cells, run `build/venv/bin/leakmux build lm_mux2_1`.
+`make library` creates the virtual environment in build/venv, installs the package in it, and runs `leakmux build`, which builds every cell listed in signoff/leakmux.toml, two at a time, and prints each cell's width, CPU time and peak memory. lm_saff_1 alone takes about six minutes. GDS goes to build/gds and LEF to build/lef. To build only some cells, run `build/venv/bin/leakmux build lm_mux2_1`.
 
 `make test` builds the library, runs pytest, runs the whole `signoff run signoff/leakmux.toml`, and then prints signoff/pending. It fails if pytest or `signoff` fails. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is a signed-off result. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
 
@@ -35,9 +35,10 @@ The supply pins are VDD and VSS on every cell.
 
 | cell | function | pins | kit neighbour | width (um) | kit width (um) |
 |---|---|---|---|---|---|
-| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 | 5.28 | 4.80 |
+| lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 | 5.76 | 4.80 |
 | lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 | 4.80 | 4.32 |
 | lm_xor2_1 | X = A ^ B, pass-gate core and output inverter | A B X | sg13g2_xor2_1 | 5.28 | 3.84 |
+| lm_saff_1 | sense-amplifier flip-flop, Q and QN on the rising CLK edge | CLK D Q QN | sg13g2_dfrbp_1 | 17.76 | 13.92 |
 
 The widths are those that `leakmux build` prints and writes into the LEF SIZE; every cell is 3.78 um high. signoff/pending lists the cells that are not built yet and the requirements that are not met yet.
 
