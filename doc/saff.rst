@@ -6,8 +6,10 @@ drive of sg13g2_inv_1. It follows the improved sense-amplifier flip-flop of
 Nikolic, Oklobdzija, Stojanovic, Jia, Chiu and Leung ("Improved
 sense-amplifier-based flip-flop: design and measurements", IEEE JSSC 35(6),
 2000). The schematic is ``cells/lm_saff_1.cdl`` and the behavioural model is
-``verilog/lm_saff_1.v``. This document covers the schematic only, because the
-layout is not generated yet.
+``verilog/lm_saff_1.v``. The layout is generated from the stick diagram in
+``cells/lm_saff_1.py``: 17.76 um (37 sites, 67.13 um2) against 13.92 um (29 sites)
+for sg13g2_dfrbp_1, and it passes the drawn checks of ``signoff run``. The
+figures below are from the schematic.
 
 Operation
 ---------
@@ -253,9 +255,9 @@ factor of 2 fails. The file takes about 4 CPU-s.
 What was not measured
 ---------------------
 
-* No layout exists, so every figure is without wiring capacitance. The margin
-  at ss is 0.035 ns (12 %) of the budget, and the extracted cell will use part
-  of it.
+* Every figure is from the schematic, without wiring capacitance. The
+  extracted layout has not been simulated yet. The margin at ss is 0.035 ns
+  (12 %) of the budget, and the extracted cell will use part of it.
 * The bench measures one input slew and one load. Delay and constraint tables
   over slew and load, the minimum clock pulse width, pin capacitance and
   energy belong to the characteriser and were not measured.
