@@ -747,7 +747,8 @@ def generate(rules, cell, order=None, fingers=None, placements=8, builds=400, pi
         layout = narrowest(placement, routings)
         if layout is not None:
             return layout
-    for placement, grid, terminals, pins in undecided:
+    # a second search with no more conflicts than the first would only repeat it
+    for placement, grid, terminals, pins in (undecided if work > probe else []):
         try:
             routings = route.decide(cell.name, grid, terminals, pins, pin_length, work=work, polish=polish)
         except route.RouteError as error:

@@ -103,7 +103,6 @@ def flow_clauses(model, pool):
         if len(required) < 2:
             continue
         source = required[0]
-        arcs = {}     # node -> ([arcs in], [arcs out])
         links = model.links.get(net, ())
         for sink in required[1:]:
             ins, outs = {}, {}
