@@ -31,7 +31,9 @@ extract: library
 
 # Run both checks whatever the first gives, print the open items, then fail
 # if either failed. pytest exit 5 (no tests collected) counts as a failure.
-test: library
+# They judge what `make library` built last, which takes minutes, so it is not
+# rebuilt here; a missing build fails the sign-off.
+test: venv
 	@status=0; \
 	$(VENV)/bin/pytest || { code=$$?; echo "pytest failed (exit $$code)"; status=1; }; \
 	signoff run $(CONFIG) || { code=$$?; echo "signoff run failed (exit $$code)"; status=1; }; \

@@ -23,7 +23,7 @@ make test
 
 `make library` creates the virtual environment in build/venv, installs the package in it, and runs `leakmux build`, which builds every cell listed in signoff/leakmux.toml, two at a time, and prints each cell's width, CPU time and peak memory. lm_saff_1 alone takes about six minutes. GDS goes to build/gds and LEF to build/lef. To build only some cells, run `build/venv/bin/leakmux build lm_mux2_1`.
 
-`make test` builds the library, runs pytest, runs the whole `signoff run signoff/leakmux.toml`, and then prints signoff/pending. It fails if pytest or `signoff` fails. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is a signed-off result. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
+`make test` runs pytest and the whole `signoff run signoff/leakmux.toml` on what `make library` built last, and then prints signoff/pending; run `make library` first after any change. It fails if pytest or `signoff` fails. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is a signed-off result. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
 
 `make saff-bench` runs the schematic testbench of the flip-flop lm_saff_1 at tt and ss (doc/saff.rst).
 
