@@ -57,8 +57,7 @@ def generator_call(cell, folder=None):
     return call
 
 
-CALL_KEYS = {"order", "fingers", "placements", "builds", "pin_length", "probe", "work", "polish", "widen",
-             "split"}
+CALL_KEYS = set(CALL_TYPES)
 
 
 def layout_of(cell, rules, folder=None):

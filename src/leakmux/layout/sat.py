@@ -150,16 +150,12 @@ class Connectivity:
             links = [(number(a), number(b), literal(var.Index())) for a, b, var in model.links.get(net, ())]
             uses = {number(node): literal(var.Index()) for (owner, node), var in model.use.items() if owner == net}
             required = sorted({number(node) for node in model.required.get(net, ())})
-            adjacent = [[] for _ in index]
-            for position, (a, b, _) in enumerate(links):
-                adjacent[a].append((b, position))
-                adjacent[b].append((a, position))
-            self.nets.append((net, len(index), links, uses, required, adjacent))
+            self.nets.append((net, len(index), links, uses, required))
 
     def cuts(self, true):
         """Clauses that the assignment breaks, one for each piece that is cut off; none when all nets join"""
         found = []
-        for net, size, links, uses, required, adjacent in self.nets:
+        for net, size, links, uses, required in self.nets:
             on = [true(lit) for _, _, lit in links]
             root = list(range(size))
 
@@ -181,7 +177,7 @@ class Connectivity:
             for piece, members in sorted(pieces.items()):
                 if piece in holding:
                     if len(holding) > 1:
-                        found.append(self.separate(piece, holding - {piece}, links, on, adjacent, find, size))
+                        found.append(self.separate(piece, holding - {piece}, links, on, find, size))
                     continue
                 if not required:
                     continue
@@ -194,7 +190,7 @@ class Connectivity:
         return found
 
     @staticmethod
-    def separate(source, sinks, links, on, adjacent, find, size):
+    def separate(source, sinks, links, on, find, size):
         """The off links of a minimum cut between one piece and the pieces holding the other hubs"""
         capacity = {}
         for position, (a, b, _) in enumerate(links):
