@@ -10,3 +10,6 @@ CALL = {
     "work": 500,
     "polish": 100,
 }
+
+# Liberty function of each output; Z is driven while TE_B is low
+LIBERTY = {"functions": {"Z": "!A"}, "three_state": {"Z": "TE_B"}}

@@ -7,3 +7,6 @@ CALL = {
     "work": 500,
     "polish": 100,
 }
+
+# Liberty function of each output
+LIBERTY = {"functions": {"X": "(!S&A0)|(S&A1)"}}

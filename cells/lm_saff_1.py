@@ -24,3 +24,6 @@ CALL = {
     "work": 4000,
     "polish": 50,
 }
+
+# Liberty register and outputs: Q and QN follow D on the rising CLK edge
+LIBERTY = {"ff": {"clocked_on": "CLK", "next_state": "D"}, "functions": {"Q": "IQ", "QN": "IQN"}}

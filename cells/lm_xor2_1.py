@@ -7,3 +7,6 @@ CALL = {
     "work": 500,
     "polish": 150,
 }
+
+# Liberty function of each output
+LIBERTY = {"functions": {"X": "A^B"}}

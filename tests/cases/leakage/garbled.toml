@@ -1,0 +1,3 @@
+[lm_mux2_1]
+kit = ["sg13g2_mux2_1"
+drive = "sg13g2_inv_1"
