@@ -6,7 +6,7 @@ CONFIG := signoff/leakmux.toml
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv library views extract test saff-bench clean
+.PHONY: venv library views extract liberty verilog test saff-bench clean
 
 venv: $(VENV)/.installed
 
@@ -22,12 +22,30 @@ $(VENV)/.installed: pyproject.toml
 library: venv
 	PYTHONPATH=src $(VENV)/bin/python -m leakmux.cli build
 
-# Copy the LEF just built over the committed views, after a layout change.
-views: library
-	cp build/lef/*.lef lef/
+# The kit neighbours of signoff/kit_neighbours.toml and the drive inverters, which the leakage
+# bench measures on their extracted netlists beside the cells.
+KIT_CELLS := sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_mux4_1 sg13g2_einvn_2 sg13g2_ebufn_2 \
+	sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_inv_2
 
-extract: library
+# Extract what `make library` built last, and the kit cells, into build/extracted.
+extract: venv
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS)
+
+# Characterise the extracted cells at tt and ss into build/lib.
+liberty: extract
+	PYTHONPATH=src $(VENV)/bin/python -m leakmux.char
+
+# Rewrite the specify block of each verilog/<cell>.v from build/lib, keeping the module body.
+verilog: venv
+	PYTHONPATH=src $(VENV)/bin/python -m leakmux.views
+
+# Copy the LEF and Liberty just built over the committed views, after a layout or circuit change,
+# and write the Verilog specify blocks from that Liberty.
+views: verilog
+	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 # Run both checks whatever the first gives, print the open items, then fail
 # if either failed. pytest exit 5 (no tests collected) counts as a failure.

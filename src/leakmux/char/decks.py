@@ -61,6 +61,8 @@ def pwl(initial, edges, vdd):
             slope = (v1 - v0) / (end - start)
             next_slope = (w1 - w0) / (next_end - next_start)
             cross = (w0 - v0 + slope * start - next_slope * next_start) / (slope - next_slope)
+            if start <= points[-1][0]:
+                raise ValueError(f"edge at {(start + end) / 2} ns overlaps the one before")
             if cross > start and cross < next_end:
                 volts = v0 + slope * (cross - start)
                 points += [(start, v0), (cross, volts), (next_end, w1)]

@@ -85,6 +85,9 @@ def describe(name, ports, folder=None, lef_folder=None):
     if sorted(entry["functions"]) != sorted(outputs):
         raise DescriptionError(f"{name}: functions for {' '.join(sorted(entry['functions']))}, "
                                f"outputs {' '.join(outputs)}")
+    stray = sorted(set(entry.get("three_state", {})) - set(outputs))
+    if stray:
+        raise DescriptionError(f"{name}: three_state names {' '.join(stray)}, not an output")
     try:
         functions = {output: Expression(text) for output, text in entry["functions"].items()}
         three_state = {output: Expression(text) for output, text in entry.get("three_state", {}).items()}
@@ -139,8 +142,8 @@ def logic_arcs(cell):
                     raise DescriptionError(f"{cell.name}: {pin} never enables {output}")
                 sense = "negative_unate" if disable(states[0] | {pin: 1}) else "positive_unate"
                 arcs.append(Arc(pin, output, "three_state_enable", sense, None, states))
-                arcs.append(Arc(pin, output, "three_state_disable", sense == "negative_unate"
-                                and "positive_unate" or "negative_unate", None, states))
+                opposite = "positive_unate" if sense == "negative_unate" else "negative_unate"
+                arcs.append(Arc(pin, output, "three_state_disable", opposite, None, states))
     return arcs
 
 

@@ -123,6 +123,14 @@ def assemble(cell, done):
                         merged.delay[edge], merged.slew[edge], merged.energy[edge] = \
                             grid.delay[edge], grid.slew[edge], grid.energy[edge]
             result.arcs.append((arc, merged))
+            disable = next(other for other in cell.arcs if other.kind == "three_state_disable"
+                           and other.pin == arc.pin and other.output == arc.output)
+            gone = measure.Grid({}, {}, {})
+            for grid in grids:
+                for edge, rows in grid.disable.items():
+                    gone.delay[edge] = rows
+                    gone.slew[edge] = grid.disable_slew[edge]
+            result.arcs.append((disable, gone))
         else:
             result.arcs.append((arc, measure.slowest(grids)))
     for pin in cell.inputs + list(cell.three_state):
@@ -291,10 +299,11 @@ def cell_lines(result, settings):
             for edge in ("rise", "fall"):
                 if edge in grid.delay:
                     lines += table_lines(f"cell_{edge}", "delay_5x5", slews, loads, grid.delay[edge], 8)
+                if edge in grid.slew:
                     lines += table_lines(f"{edge}_transition", "delay_5x5", slews, loads, grid.slew[edge], 8)
             lines.append("      }")
         for arc, grid in result.arcs:
-            if arc.output != output:
+            if arc.output != output or not grid.energy:
                 continue
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             if arc.when:

@@ -26,7 +26,8 @@ def _tokens(text):
 
 class Expression:
     """A Liberty boolean function: ! and postfix ' for not, ^ for exclusive or, & or * (or space) for and,
-    | or + for or, in rising order of binding from or to not"""
+    | or + for or. Binding rises from or through and and exclusive or to not, as OpenSTA and Yosys
+    read it."""
 
     def __init__(self, text):
         self.text = text
@@ -48,21 +49,14 @@ class Expression:
         return token
 
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in (("op", "|"), ("op", "+")):
             self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == ("op", "^"):
-            self._take()
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._not()
+        node = self._xor()
         while True:
             kind, value = self._peek()
             if (kind, value) in (("op", "&"), ("op", "*")):
@@ -71,7 +65,14 @@ class Expression:
                 pass
             else:
                 return node
-            node = ("and", node, self._not())
+            node = ("and", node, self._xor())
+
+    def _xor(self):
+        node = self._not()
+        while self._peek() == ("op", "^"):
+            self._take()
+            node = ("xor", node, self._not())
+        return node
 
     def _not(self):
         if self._peek() == ("op", "!"):

@@ -18,6 +18,11 @@ NEIGHBOUR_SPAN_NS = 0.1
 WIDENINGS = 6
 PIN_SLEW = 0.0966
 CAPTURE_STEP_NS = 0.02
+DISABLE_TAU_NS = 0.5
+# an edge's window must end with its output this close to the rail, as a share of VDD
+SETTLED = 0.02
+DISABLE_CAP_PF = 0.01
+DISABLE_SPANS = 4
 FF_LOAD = 0.0065
 
 
@@ -40,6 +45,8 @@ class Grid:
     delay: dict          # edge ("rise"/"fall") -> rows over slew of values over load
     slew: dict
     energy: dict
+    disable: dict = field(default_factory=dict)   # edge -> delay rows, for a three-state output
+    disable_slew: dict = field(default_factory=dict)
 
 
 def point_name(kind, index):
@@ -59,13 +66,7 @@ def point_times(slew, load, settings):
     return t1, t1 + span, t1 + 2 * span, span
 
 
-def energy_windows(starts, ends):
-    """Leakage is read as the mean supply current over the last stretch of each edge's window"""
-    return {number: (ends[number] - min(0.3, (ends[number] - starts[number]) / 4), ends[number])
-            for number in starts}
-
-
-def to_grid(values, edges, starts, ends, settings, vdd):
+def to_grid(values, edges, starts, ends, settings, vdd, where):
     grid = Grid({}, {}, {})
     for number, edge in edges.items():
         grid.delay[edge], grid.slew[edge], grid.energy[edge] = [], [], []
@@ -74,8 +75,15 @@ def to_grid(values, edges, starts, ends, settings, vdd):
                 table.append([])
             for j, load in enumerate(settings.loads):
                 k = i * len(settings.loads) + j
+                settled = values[f"v{number}_{k}"] / vdd
+                target = 1.0 if edge == "rise" else 0.0
+                if abs(settled - target) > SETTLED:
+                    raise CharacteriseError(
+                        f"{where}: the output is at {settled * 100:.1f} % of VDD when the window of the {edge} "
+                        f"edge ends (slew {slew} ns, load {load} pF), not within {SETTLED * 100:g} % of its rail; "
+                        f"the window is too short")
                 length = (ends[k][number] - starts[k][number]) * 1e-9
-                joules = -vdd * (values[f"q{number}_{k}"] - values[f"i{number}_{k}"] * length)
+                joules = -vdd * (values[f"q{number}_{k}"] - values[f"i_{k}"] * length)
                 if edge == "rise":
                     joules -= load * 1e-12 * vdd * vdd
                 grid.delay[edge][-1].append(values[f"d{number}_{k}"] * 1e9)
@@ -84,16 +92,18 @@ def to_grid(values, edges, starts, ends, settings, vdd):
     return grid
 
 
-def measure_edges(deck, k, edges, pin, pin_rising, output, starts, ends):
-    names = []
-    quiet = energy_windows(starts, ends)
+def measure_edges(deck, k, edges, pin, pin_rising, output, starts, ends, quiet):
+    """Delay, slew, supply charge and the output's level at the end of each edge's window; the
+    leakage current is the supply's mean over a quiet stretch before the first edge"""
+    names = [f"i_{k}"]
+    deck.current(f"i_{k}", "vvdd", *quiet)
     for number, edge in edges.items():
         after = starts[number]
         deck.delay(f"d{number}_{k}", pin, pin_rising[number], output, edge == "rise", after)
         deck.slew(f"s{number}_{k}", output, edge == "rise", after)
         deck.charge(f"q{number}_{k}", "vvdd", starts[number], ends[number])
-        deck.current(f"i{number}_{k}", "vvdd", *quiet[number])
-        names += [f"d{number}_{k}", f"s{number}_{k}", f"q{number}_{k}", f"i{number}_{k}"]
+        deck.value(f"v{number}_{k}", net(output), ends[number] - 0.001)
+        names += [f"d{number}_{k}", f"s{number}_{k}", f"q{number}_{k}", f"v{number}_{k}"]
     deck.prints(*names)
     return names
 
@@ -118,6 +128,12 @@ def logic_table(runner, corner, cell, subckt_text, arc, state, settings):
         deck.drive_ramp(arc.pin, bool(initial), ["t1", "t2"])
         value = cell.functions[arc.output](levels)
         deck.add(f".ic v({net(arc.output)})={0 if value else vdd}")
+        # from the disabling edge's 50 % point a pull toward the other rail shows when the driver lets
+        # go; it has a time constant of DISABLE_TAU_NS with the load and DISABLE_CAP_PF more
+        target = 0 if value else vdd
+        deck.add(f"vpull pull 0 PWL(0 0 {{t2}} 0 {{t2+1p}} 1)",
+                 f"bpull {net(arc.output)} 0 i=v(pull)*{{(load+{DISABLE_CAP_PF}p)/{DISABLE_TAU_NS}n}}"
+                 f"*(v({net(arc.output)})-{target})")
         edges = {1: "rise" if value else "fall"}
         pin_rising = {1: not initial, 2: bool(initial)}
     for pin, level in levels.items():
@@ -129,16 +145,38 @@ def logic_table(runner, corner, cell, subckt_text, arc, state, settings):
         for j, load in enumerate(settings.loads):
             k = i * len(settings.loads) + j
             t1, t2, stop, span = point_times(slew, load, settings)
+            if arc.kind != "combinational":
+                # time for the pull to take a disabled output past 80 % of the swing
+                stop += DISABLE_SPANS * DISABLE_TAU_NS
             r = ramp(slew)
             deck.alter(r=r * 1e-9, load=load * 1e-12, t1=t1 * 1e-9, t2=t2 * 1e-9)
             deck.tran(stop, span / STEPS)
             starts[k] = {1: t1 - r / 2 - 0.01, 2: t2 - r / 2 - 0.01}
             ends[k] = {1: starts[k][2], 2: stop}
-            names += measure_edges(deck, k, edges, arc.pin, pin_rising, arc.output, starts[k], ends[k])
+            names += measure_edges(deck, k, edges, arc.pin, pin_rising, arc.output, starts[k], ends[k],
+                                   (0.0, LEAD_NS / 2))
+            if arc.kind != "combinational":
+                # delay to the output moving a tenth of the swing from its rail
+                moved = vdd * (0.9 if value else 0.1)
+                deck.control.append(f"meas tran z{k} trig v({net(arc.pin)}) val={vdd / 2:.6g} "
+                                    f"td={starts[k][2]:.6g}n {'rise' if pin_rising[2] else 'fall'}=1 "
+                                    f"targ v({net(arc.output)}) val={moved:.6g} td={starts[k][2]:.6g}n "
+                                    f"{'fall' if value else 'rise'}=1")
+                # its slew under the pull, from 20 % to 80 % of the way to the other rail
+                deck.slew(f"zs{k}", arc.output, not value, starts[k][2])
+                deck.prints(f"z{k}", f"zs{k}")
+                names += [f"z{k}", f"zs{k}"]
     label = f"{cell.name}/{corner}/{arc.name}/" + "".join(f"{pin}{level}" for pin, level in levels.items())
     text = runner.run(label.replace("/", "_"), deck.text())
     values = spice.read_values(text, names, label)
-    return to_grid(values, edges, starts, ends, settings, vdd)
+    grid = to_grid(values, edges, starts, ends, settings, vdd, label)
+    if arc.kind != "combinational":
+        # the disabled output leaves the level it was driven to: 1 to z is a fall, 0 to z a rise
+        edge = "fall" if value else "rise"
+        points = [[i * len(settings.loads) + j for j in range(len(settings.loads))] for i in range(len(settings.slews))]
+        grid.disable[edge] = [[values[f"z{k}"] * 1e9 for k in row] for row in points]
+        grid.disable_slew[edge] = [[values[f"zs{k}"] * 1e9 for k in row] for row in points]
+    return grid
 
 
 def slowest(grids):
@@ -224,11 +262,14 @@ def flop_table(runner, corner, cell, subckt_text, arc, settings):
             deck.tran(times["stop"], span / STEPS)
             starts[k] = {1: times["c1"] - r / 2 - 0.01, 3: times["c3"] - r / 2 - 0.01}
             ends[k] = {1: times["c1f"] - r / 2 - 0.01, 3: times["c3f"] - r / 2 - 0.01}
-            names += measure_edges(deck, k, edges, clock, pin_rising, arc.output, starts[k], ends[k])
+            # the preset pulse lasts until its output has settled, so its end is quiet; after CLK falls
+            # the sense stage draws tens of microamperes for some hundred picoseconds
+            quiet = (times["p0"] - 0.3, times["p0"] - fast / 2 - 0.01)
+            names += measure_edges(deck, k, edges, clock, pin_rising, arc.output, starts[k], ends[k], quiet)
     label = f"{cell.name}/{corner}/{arc.name}"
     text = runner.run(label.replace("/", "_"), deck.text())
     values = spice.read_values(text, names, label)
-    return to_grid(values, edges, starts, ends, settings, vdd)
+    return to_grid(values, edges, starts, ends, settings, vdd, label)
 
 
 @dataclass
@@ -435,7 +476,7 @@ def pin_run(runner, corner, cell, subckt_text, pin, state, preset=None):
     other pins held; outputs carry the least load. A flop is first set to `preset`."""
     vdd = spice.corner(corner).vdd
     r = ramp(PIN_SLEW)
-    start = LEAD_NS
+    start = LEAD_NS + 0.3
     deck = Deck(f"{cell.name} pin {pin}", corner, cell, subckt_text)
     if preset is not None:
         clock, data = cell.ff["clocked_on"], cell.ff["next_state"]
@@ -470,11 +511,11 @@ def pin_run(runner, corner, cell, subckt_text, pin, state, preset=None):
     ends = {1: starts[2], 2: stop}
     names = []
     deck.tran(stop, span / STEPS)
-    quiet = energy_windows(starts, ends)
     for number in (1, 2):
         deck.charge(f"pin{number}", source(pin), starts[number], ends[number])
         deck.charge(f"q{number}", "vvdd", starts[number], ends[number])
-        deck.current(f"i{number}", "vvdd", *quiet[number])
+        # leakage: the supply's mean current over the quiet stretch before the edge
+        deck.current(f"i{number}", "vvdd", starts[number] - 0.3, starts[number] - 0.01)
         names += [f"pin{number}", f"q{number}", f"i{number}"]
     deck.prints(*names)
     label = f"{cell.name}/{corner}/pin_{pin}"
@@ -586,3 +627,4 @@ def leakage_flop(runner, corner, cell, subckt_text, state):
             raise CharacteriseError(f"{label}: {pin} sits at {volts:.3f} V in the operating point, "
                                     f"not within 10 % of {level * vdd:.2f} V")
     return result["power"] * 1e12
+

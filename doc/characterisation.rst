@@ -1,0 +1,117 @@
+Characterisation
+================
+
+The characteriser (``python -m leakmux.char``, or ``make liberty``) simulates the
+netlist that ``signoff extract`` writes for each cell (build/extracted) with the
+kit's corner models, and writes one Liberty file for each corner:
+
+======  =======  =====  ===========  ===================================
+corner  process  VDD    temperature  Liberty
+======  =======  =====  ===========  ===================================
+tt      tt       1.20 V 25 C         build/lib/leakmux_tt_1p20V_25C.lib
+ss      ss       1.08 V 125 C        build/lib/leakmux_ss_1p08V_125C.lib
+======  =======  =====  ===========  ===================================
+
+The committed copies are lib/*.lib, and the sign-off's rebuilt check compares
+them with build/lib. After a layout or circuit change, run ``make library``,
+``make liberty`` and ``make views``, which copies the new LEF and Liberty over
+the committed ones and rewrites the specify blocks of verilog/*.v.
+
+Conventions
+-----------
+
+The thresholds are those of the kit's Liberty: delay at 50 % of the swing and
+slew from 20 % to 80 %, with ``slew_derate_from_library`` 1. Each input is a
+straight ramp whose 20 % to 80 % time is the table's slew. The delay and slew
+tables are 5 by 5 within the kit's index range:
+
+=========  ===============================================
+index      values
+=========  ===============================================
+slew (ns)  0.0186, 0.0966, 0.3294, 1.263, 2.5074
+load (pF)  0.001, 0.0234, 0.0648, 0.18, 0.3
+=========  ===============================================
+
+The second slew equals the kit's, so the drive of a cell (the least-squares
+slope of its rise delay over load at that slew, ``leakmux.liberty.load_slope``)
+compares directly with the kit's tables.
+
+The function of each output, and for a three-state output the pin that
+disables it, is written in the LIBERTY dictionary of cells/<cell>.py, next to
+the generator call. The arcs follow from it. An input that moves its output in
+one sense under every side state gives one arc without a ``when``, and that arc
+is taken at the slowest side state, point by point. An input that moves it in
+both senses (the select of lm_mux2_1, both inputs of lm_xor2_1) gives one arc for
+each sense, each with its ``when``.
+
+Each table is one ngspice process, which steps through its 25 points with
+``alterparam``. The window of a point follows from its own slew and load (the
+ramp, 1 ns, and 16 ns for each pF), and its largest time step is a 500th of
+that window. Gear integration is used, because the trapezoidal rule rings in
+the supply current. Every measure is printed and read back, and a missing or
+non-finite value fails the run, naming the cell, corner, table and measure.
+
+Three-state outputs
+-------------------
+
+An enable arc starts with the output at the rail that it does not go to, as
+the sign-off's own runs do. A disable arc is not simulated by the sign-off,
+so its definition is this project's: from the 50 % point of the disabling edge,
+a pull toward the other rail is switched on, with a time constant of 0.5 ns
+together with the load and 10 fF more, and the delay runs to the point where
+the output has moved a tenth of the swing. The disable arc's transition is the
+output's 20 % to 80 % time under that pull, which OpenSTA needs for every
+delay table. The capacitance of lm_einvn_1's Z is
+measured with the driver off (TE_B high), as charge over swing.
+
+Flip-flop
+---------
+
+Clock to Q and clock to QN are taken from one run that stores 1 and then 0,
+with the tested output loaded and the other left open. The clock pulse before
+each measured edge lasts until the output has settled: with a shorter one the
+output latch, held only by its keepers, can lose a heavily loaded output that
+is still moving (seen at ss with 0.3 pF on QN).
+
+Setup and hold are 3 by 3 tables over the D and CLK slews (0.0186, 0.3294 and
+1.263 ns). A point passes when the edge stores the intended level and its
+clock-to-Q delay is at most 10 % over the delay with D far from the edge. Each
+point is found by 8 halvings between a passing and a failing offset; the first
+point is bracketed around zero and each later one around its neighbour. The
+minimum high and low pulse widths of CLK are found the same way at each CLK
+slew. A pulse shorter than its ramps is cut to a triangle at the crossing of
+its two ramps.
+
+The 10 % pushout gives a positive setup of about 0.09 to 0.15 ns at the
+second index point, where the schematic bench's pass or fail criterion gave a
+small negative one (doc/saff.rst). The hold times that follow from the same
+criterion are long (about 0.3 ns at tt and 0.4 ns at ss for a falling D).
+
+Energy, capacitance and leakage
+-------------------------------
+
+Internal energy is the energy drawn from VDD over an edge's window, less the
+leakage over that window and, where the output rises, less C·VDD² of the load.
+The leakage current is the supply's mean over a quiet stretch before the
+measured edges: the start of the run for a combinational cell, and the end of
+the flip-flop's long preset pulse (after CLK falls, the sense stage draws tens
+of microamperes for some hundred picoseconds). Each edge's window must end with
+the output within 2 % of its rail, or the run fails as too short. Input pins where the cell has
+a state in which no output moves (A1 of lm_mux2_1 while S is low, for example)
+also carry the energy of that state. Pin capacitance is the charge that the
+input source gives on a rise and on a fall, over the swing.
+
+Leakage is the static power of every source, the supply and the sources that
+hold the inputs, at the operating point of each input vector, with a disabled
+output left floating. A flip-flop state is first stored by a short clocking
+transient; its node voltages then become ``.nodeset`` values, and the run fails
+unless Q and QN sit within 10 % of the state's rails. ``cell_leakage_power`` is
+the mean over the states. The standby study, which also holds a disabled
+output at each rail, is doc/leakage.rst.
+
+Run count and time
+------------------
+
+The characteriser prints its ngspice run count and CPU time for each cell and
+corner. Most of the time goes into the flip-flop's constraint searches, which
+are chains of short runs.

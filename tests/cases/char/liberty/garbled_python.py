@@ -1,0 +1,2 @@
+# case_inv: the dictionary is not closed
+LIBERTY = {"functions": {"Y": "!A"}

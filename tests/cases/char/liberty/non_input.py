@@ -1,0 +1,2 @@
+# case_inv: the function names B, which the cell does not have
+LIBERTY = {"functions": {"Y": "!B"}}

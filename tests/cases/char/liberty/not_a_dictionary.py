@@ -1,0 +1,2 @@
+# case_inv: the entry is a bare function
+LIBERTY = "!A"

@@ -1,0 +1,2 @@
+# case_inv: a misspelt key
+LIBERTY = {"functions": {"Y": "!A"}, "three_states": {"Y": "A"}}
