@@ -23,18 +23,20 @@ Conventions
 The thresholds are those of the kit's Liberty: delay at 50 % of the swing and
 slew from 20 % to 80 %, with ``slew_derate_from_library`` 1. Each input is a
 straight ramp whose 20 % to 80 % time is the table's slew. The delay and slew
-tables are 5 by 5 within the kit's index range:
+tables are 6 by 6 within the kit's index range:
 
 =========  ===============================================
 index      values
 =========  ===============================================
-slew (ns)  0.0186, 0.0966, 0.3294, 1.263, 2.5074
-load (pF)  0.001, 0.0234, 0.0648, 0.18, 0.3
+slew (ns)  0.0186, 0.0966, 0.3294, 0.6408, 1.263, 2.5074
+load (pF)  0.001, 0.0078, 0.0234, 0.0648, 0.18, 0.3
 =========  ===============================================
 
-The second slew equals the kit's, so the drive of a cell (the least-squares
-slope of its rise delay over load at that slew, ``leakmux.liberty.load_slope``)
-compares directly with the kit's tables.
+The second slew equals the kit's, so the drive of a cell compares directly
+with the kit's tables. The drive is the inverse of the slope of the rise delay
+over load between the two largest loads (0.18 and 0.3 pF) at that slew, for the
+slowest arc (``leakmux.liberty.load_slope``); sg13g2_inv_1 gives 2.76 ns/pF
+there at tt.
 
 The function of each output, and for a three-state output the pin that
 disables it, is written in the LIBERTY dictionary of cells/<cell>.py, next to
@@ -44,7 +46,7 @@ is taken at the slowest side state, point by point. An input that moves it in
 both senses (the select of lm_mux2_1, both inputs of lm_xor2_1) gives one arc for
 each sense, each with its ``when``.
 
-Each table is one ngspice process, which steps through its 25 points with
+Each table is one ngspice process, which steps through its 36 points with
 ``alterparam``. The window of a point follows from its own slew and load (the
 ramp, 1 ns, and 16 ns for each pF), and its largest time step is a 500th of
 that window. Gear integration is used, because the trapezoidal rule rings in
@@ -55,31 +57,36 @@ Three-state outputs
 -------------------
 
 An enable arc starts with the output at the rail that it does not go to, as
-the sign-off's own runs do. A disable arc is not simulated by the sign-off,
-so its definition is this project's: from the 50 % point of the disabling edge,
-a pull toward the other rail is switched on, with a time constant of 0.5 ns
-together with the load and 10 fF more, and the delay runs to the point where
-the output has moved a tenth of the swing. The disable arc's transition is the
-output's 20 % to 80 % time under that pull, which OpenSTA needs for every
-delay table. The capacitance of lm_einvn_1's Z is
+the sign-off's own runs do. A disable arc is not simulated by the sign-off, so
+its definition is this project's. The output is held by a voltage source at the
+rail opposite the level it is driven to, so the enabled driver pushes a steady
+current into that source. The disable delay runs from the 50 % point of the
+disabling edge to the point where that current has fallen to a tenth, and the
+transition (which OpenSTA needs for every delay table) is the current's fall
+from 80 % to 20 %. The held output takes no charge from a load, so each slew's
+figure stands for every load of the table. A driver that pushes less than 1 uA
+into the held output fails the run. The capacitance of lm_einvn_1's Z is
 measured with the driver off (TE_B high), as charge over swing.
 
 Flip-flop
 ---------
 
 Clock to Q and clock to QN are taken from one run that stores 1 and then 0,
-with the tested output loaded and the other left open. The clock pulse before
+with the tested output loaded and the other left open, as the sign-off measures
+them. Note that the two outputs share the output latch, so a load on QN slows Q:
+with QN as heavily loaded as Q, clock to Q falling at 0.3 pF is 10.9 % slower at
+ss, 3 to 4 % at 64.8 fF and about 1 % at 8 fF. The clock pulse before
 each measured edge lasts until the output has settled: with a shorter one the
 output latch, held only by its keepers, can lose a heavily loaded output that
 is still moving (seen at ss with 0.3 pF on QN).
 
-Setup and hold are 3 by 3 tables over the D and CLK slews (0.0186, 0.3294 and
-1.263 ns). A point passes when the edge stores the intended level and its
+Setup and hold are 3 by 3 tables over the D and CLK slews (0.0186, 0.0966 and
+0.6408 ns). A point passes when the edge stores the intended level and its
 clock-to-Q delay is at most 10 % over the delay with D far from the edge. Each
 point is found by 8 halvings between a passing and a failing offset; the first
 point is bracketed around zero and each later one around its neighbour. The
 minimum high and low pulse widths of CLK are found the same way at each CLK
-slew. A pulse shorter than its ramps is cut to a triangle at the crossing of
+slew, once for storing 1 and once for storing 0, and the larger counts. A pulse shorter than its ramps is cut to a triangle at the crossing of
 its two ramps.
 
 The 10 % pushout gives a positive setup of about 0.09 to 0.15 ns at the
@@ -99,7 +106,10 @@ of microamperes for some hundred picoseconds). Each edge's window must end with
 the output within 2 % of its rail, or the run fails as too short. Input pins where the cell has
 a state in which no output moves (A1 of lm_mux2_1 while S is low, for example)
 also carry the energy of that state. Pin capacitance is the charge that the
-input source gives on a rise and on a fall, over the swing.
+input source gives on a rise and on a fall, over the swing, and the largest over
+that quiet state and every side state of the pin's arcs counts: a pass-gate
+input such as A of lm_xor2_1 draws almost three times as much on a fall with B
+high as in its quiet state.
 
 Leakage is the static power of every source, the supply and the sources that
 hold the inputs, at the operating point of each input vector, with a disabled

@@ -350,3 +350,82 @@ tuned. They are recorded here as rows 4 to 6.
      - medium
      - The nodes are taken in a fixed order.
      - tests/test_sat.py, as row 5.
+
+Review of the characteriser
+---------------------------
+
+The characteriser (leakmux.char) was reviewed by a helper with no part in it,
+with the architecture and doc/characterisation.rst. It ran its own decks and the
+characteriser on single cells at ss and at the largest slew and load. Rows 7 to
+13 are its findings. Rows 14 to 18 were found while its tests were written, each
+by a case that failed before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - The disable arc timed the pull, not the driver. A pull of (load + 10 fF) / 0.5 ns overpowers an output stage that is still on, so with TE_B held low the output still moved a tenth of the swing 52.7 to 69.7 ps after the pull came on at 23.4 to 300 fF, as long as the tabulated disable delays (52 to 55 ps).
+     - high
+     - The output is held by a source at the rail opposite its driven level, so the enabled driver pushes a steady current into it. The disable delay runs from the 50 % point of TE_B to that current falling to a tenth, and the transition is its fall from 80 % to 20 %. A driver that pushes under 1 uA fails the run.
+     - doc/characterisation.rst; the disable tables of lm_einvn_1 rise with the TE_B slew (55 to 376 ps at ss).
+   * - 8
+     - Input capacitance was taken in the state with the least charge: lm_xor2_1's A gave 4.14 fF at ss, where a fall with B = 1 draws 11.45 fF; lm_einvn_1's A 5.58 against 7.58 fF enabled; lm_mux2_1's S and A0 18 % low.
+     - high
+     - Rise and fall capacitance are the largest over the pin's passive state and every side state of its arcs. The passive state still gives the pin's internal energy.
+     - The sign-off's arcs check (charge over swing in ngspice over several states); tests/test_crosscheck.py (lm_einvn_1's Z with the driver off).
+   * - 9
+     - The low pulse width was searched for storing 1 only. At ss, storing 0 at the tabulated low width pushed clock-to-Q out by 20 to 47 %; the true limit for a 0 was 46 to 49 ps longer.
+     - medium
+     - Each pulse width is searched for storing 1 and for storing 0, and the larger counts.
+     - The sign-off's arcs check at one grid point of each width table.
+   * - 10
+     - A ``when`` was written from the first state alone when the states of one sense share no level: lm_mux4_1's S0 would get ``!A0&!A1&!A2&A3&S1``, one of its eight states.
+     - medium
+     - Where the shared levels do not single out the states of a sense, each state gets an arc of its own.
+     - tests/test_char.py (arcs of the built cells); lm_mux4_1 is not built yet.
+   * - 11
+     - The characterisation budget will not hold for eleven cells: the four built cells take 782 CPU-s for both corners, and lm_mux4_1 alone, with a table for each side state, would take about 660 CPU-s more, about 1,750 CPU-s in all against 1,200.
+     - high
+     - Not met yet for the whole library; the row library:budget:ci_characterise stays in signoff/pending. The four built cells are within the line.
+     - The run count and CPU time that the characteriser prints for each cell and corner.
+   * - 12
+     - The index grids were too coarse between points: at ss, the Liberty was 5 to 12 % optimistic at 0.7 ns and 8 fF (lm_xor2_1 B to X: 324.5 against 369.9 ps), and the interpolated hold at 0.0966 ns was 6.8 % short.
+     - medium
+     - The delay tables are 6 by 6 (0.6408 ns and 7.8 fF added), and the constraint and width tables take 0.0186, 0.0966 and 0.6408 ns.
+     - The sign-off's arcs check at grid points; the between-point error is not checked by any test yet.
+   * - 13
+     - Clock to Q was taken with the other output open: with QN as heavily loaded as Q, clock to Q falling at 0.3 pF was 10.9 % slower at ss.
+     - low
+     - Not changed. With 6.5 fF on the other output, the sign-off's arcs check refused the table (clock to Q falling slew at 1 fF, 31.2 ps against 28.7 ps in its own run, which leaves the other output open), so the Liberty keeps the sign-off's convention. doc/characterisation.rst tells the user that a loaded QN slows Q.
+     - doc/characterisation.rst; the sign-off's arcs check.
+   * - 14
+     - The function parser bound & tighter than ^, where OpenSTA and Yosys read ``A^B&C`` as ``(A^B)&C``.
+     - low
+     - ^ binds tighter than &.
+     - tests/test_char.py (test_expression_xor_binds_tighter_than_and).
+   * - 15
+     - A three_state entry for a pin that is no output was accepted, and the enable was dropped.
+     - low
+     - It is refused, naming the pin.
+     - tests/test_char.py (test_three_state_for_a_non_output_fails).
+   * - 16
+     - A pulse cut to a triangle was not ordered against the point before it, so the PWL times could go back.
+     - low
+     - The cut pair is checked like a plain ramp.
+     - tests/test_char.py (test_pwl_overlapping_pair_into_the_one_before_fails).
+   * - 17
+     - A window too short for the output to settle gave figures without an error: Z 6.5 % short of VDD at 0.3 pF and a negative energy.
+     - medium
+     - Each edge's window must end with the output within 2 % of its rail, or the run fails.
+     - tests/test_char.py (test_window_ending_before_the_output_settles_fails, test_window_too_short_for_the_largest_load_fails).
+   * - 18
+     - The energy took out as leakage the settling current at the end of its window (82.5 nA against 0.1 nA at 0.3 pF), so an energy moved 5 % when the window grew; in the flip-flop the stretch after CLK fell drew 24 uA, and the rise plus fall energy at 0.3 pF came out at -274 fJ against 63 fJ.
+     - medium
+     - The leakage current is the supply's mean over a quiet stretch before the measured edges: the start of the run, or the end of the flip-flop's long preset pulse.
+     - tests/test_char.py (test_energy_holds_when_the_window_grows); the sign-off's arcs check of the flip-flop's energy at 0.3 pF.

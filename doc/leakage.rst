@@ -19,8 +19,9 @@ its figure is scaled by the drive ratio:
 
     ratio = L_cell / (L_kit * D_cell / D_kit)
 
-D is the drive, the inverse of the rise-delay slope over load at the second
-input slew of the slowest arc (``leakmux.liberty.load_slope``). D_cell comes
+D is the drive, the inverse of the rise-delay slope over load between the two
+largest loads at the second input slew, of the slowest arc
+(``leakmux.liberty.load_slope``). D_cell comes
 from the built Liberty of the corner (build/lib) and D_kit from the kit's
 Liberty of the same corner. Where two kit cells are named, the one with the
 lower scaled figure counts, so the cell meets the stricter neighbour.

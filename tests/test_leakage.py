@@ -225,7 +225,8 @@ def test_drive_slope_converts_the_units():
     kit = liberty.read(spice.kit_liberty("tt"))
     slope = leakage.drive_slope(kit, "sg13g2_inv_1", "kit")
     print(f"sg13g2_inv_1 at tt: {slope * 1e-3:.3f} ns/pF")
-    assert slope == pytest.approx(2.81e3, rel=0.01)
+    # the slope between the two largest loads, 2.76 ns/pF in the kit's tt Liberty
+    assert slope == pytest.approx(2.756e3, rel=0.01)
 
 
 def test_ratio_scales_the_kit_by_drive():

@@ -10,8 +10,8 @@ module lm_einvn_1 (A, TE_B, Z);
 
   // delays and limits from Liberty, each inside its tables' range at every corner
   specify
-    (A => Z) = (0.135, 0.121);
-    (TE_B => Z) = (0.117, 0.167, 0.083, 0.117, 0.053, 0.167);
+    (A => Z) = (0.088, 0.084);
+    (TE_B => Z) = (0.072, 0.131, 0.065, 0.072, 0.011, 0.131);
   endspecify
 endmodule
 `endcelldefine

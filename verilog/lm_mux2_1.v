@@ -16,10 +16,10 @@ module lm_mux2_1 (A0, A1, S, X);
 
   // delays and limits from Liberty, each inside its tables' range at every corner
   specify
-    (A0 => X) = (0.200, 0.264);
-    (A1 => X) = (0.199, 0.268);
-    if (!A0 && A1) (S => X) = (0.181, 0.226);
-    if (A0 && !A1) (S => X) = (0.241, 0.290);
+    (A0 => X) = (0.160, 0.251);
+    (A1 => X) = (0.157, 0.262);
+    if (!A0 && A1) (S => X) = (0.135, 0.194);
+    if (A0 && !A1) (S => X) = (0.213, 0.288);
   endspecify
 endmodule
 `endcelldefine

@@ -23,10 +23,10 @@ module lm_saff_1 (CLK, D, Q, QN);
   specify
     (posedge CLK => (Q +: D)) = (0.291, 0.347);
     (posedge CLK => (QN -: D)) = (0.294, 0.354);
-    $setuphold(posedge CLK, posedge D, 0.046, 0.139);
-    $setuphold(posedge CLK, negedge D, 0.022, 0.361);
-    $width(posedge CLK, 0.282);
-    $width(negedge CLK, 0.635);
+    $setuphold(posedge CLK, posedge D, -0.016, 0.128);
+    $setuphold(posedge CLK, negedge D, 0.003, 0.211);
+    $width(posedge CLK, 0.266);
+    $width(negedge CLK, 0.652);
   endspecify
 endmodule
 `endcelldefine

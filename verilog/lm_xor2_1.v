@@ -10,10 +10,10 @@ module lm_xor2_1 (A, B, X);
 
   // delays and limits from Liberty, each inside its tables' range at every corner
   specify
-    if (!B) (A => X) = (0.157, 0.249);
-    if (B) (A => X) = (0.183, 0.182);
-    if (!A) (B => X) = (0.168, 0.225);
-    if (A) (B => X) = (0.149, 0.149);
+    if (!B) (A => X) = (0.113, 0.232);
+    if (B) (A => X) = (0.138, 0.149);
+    if (!A) (B => X) = (0.124, 0.198);
+    if (A) (B => X) = (0.105, 0.110);
   endspecify
 endmodule
 `endcelldefine

@@ -199,8 +199,9 @@ DELAY_TYPES = {None, "combinational", "rising_edge", "falling_edge"}
 
 
 def load_slope(library, cell_name, pin=None, slew_point=1):
-    """Rise-delay slope over load (time unit per capacitance unit) at the second input slew of the
-    slowest arc to an output: the inverse of the cell's drive"""
+    """Rise-delay slope over load (time unit per capacitance unit) between the two largest loads, at
+    the second input slew, of the slowest arc to an output: the inverse of the cell's drive. Between
+    the largest loads the delay is nearly straight, and sg13g2_inv_1 gives 2.76 ns/pF there."""
     group = cell(library, cell_name)
     pins = output_pins(group)
     if pin is not None:
@@ -219,7 +220,7 @@ def load_slope(library, cell_name, pin=None, slew_point=1):
             data = table(rise, where)
             if len(data.index_1) <= slew_point or len(data.index_2) < 2:
                 raise LibertyError(f"{where}: cell_rise has no slew point {slew_point}")
-            slopes.append(slope(data.index_2, data.values[slew_point]))
+            slopes.append(slope(data.index_2[-2:], data.values[slew_point][-2:]))
     if not slopes:
         raise LibertyError(f"{cell_name}: no rise delay table on {'/'.join(found.name for found in pins)}")
     return max(slopes)

@@ -127,11 +127,15 @@ def logic_arcs(cell):
                 sense, states = next(iter(by_sense.items()))
                 arcs.append(Arc(pin, output, "combinational", sense, None, states))
             else:
-                # a non-unate pin: one arc for each sense, each under the side states that give it
+                # a non-unate pin: one arc for each sense, each under the side states that give it.
+                # Where the levels those states share do not single them out, each state gets an arc.
                 for sense, states in sorted(by_sense.items(), reverse=True):
                     common = [name for name in others if len({state[name] for state in states}) == 1]
-                    condition = when(states[0], common)
-                    arcs.append(Arc(pin, output, "combinational", sense, condition, states))
+                    if common and len(states) == 2 ** (len(others) - len(common)):
+                        arcs.append(Arc(pin, output, "combinational", sense, when(states[0], common), states))
+                    else:
+                        arcs += [Arc(pin, output, "combinational", sense, when(state, others), [state])
+                                 for state in states]
         if disable is not None:
             enable_pins = disable.names
             for pin in enable_pins:

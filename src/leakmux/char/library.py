@@ -76,21 +76,39 @@ def plan(corner, cell, subckt_text, runner, settings):
                 runner, corner, cell, subckt_text, state)
         return tasks
     for index, arc in enumerate(cell.arcs):
-        if arc.kind == "three_state_disable":
-            continue
+        run = measure.disable_table if arc.kind == "three_state_disable" else measure.logic_table
         for number, state in enumerate(arc.states):
-            tasks[("arc", index, number)] = lambda arc=arc, state=state: measure.logic_table(
+            tasks[("arc", index, number)] = lambda arc=arc, state=state, run=run: run(
                 runner, corner, cell, subckt_text, arc, state, settings)
     for pin in cell.inputs:
-        state, _ = pin_state(cell, pin)
-        tasks[("pin", pin)] = lambda pin=pin, state=state: measure.pin_run(
-            runner, corner, cell, subckt_text, pin, state)
+        for number, state in enumerate(pin_states(cell, pin)):
+            tasks[("pin", pin, number)] = lambda pin=pin, state=state: measure.pin_run(
+                runner, corner, cell, subckt_text, pin, state)
     for output, disable in cell.three_state.items():
         off = next(levels for levels in vectors(cell.inputs) if disable(levels))
-        tasks[("pin", output)] = lambda output=output, off=off: measure.pin_run(
+        tasks[("pin", output, 0)] = lambda output=output, off=off: measure.pin_run(
             runner, corner, cell, subckt_text, output, off)
     tasks[("leakage",)] = lambda: measure.leakage_logic(runner, corner, cell, subckt_text, leakage_states(cell))
     return tasks
+
+
+def pin_states(cell, pin):
+    """Side states for a pin's capacitance: its passive state first where it has one, then every side
+    state of its arcs, so that the largest charge (a pass-gate input's, or one with Miller charge) counts"""
+    passive, found = pin_state(cell, pin)
+    states = [passive] if found else []
+    for arc in cell.arcs:
+        if arc.pin == pin:
+            states += [state for state in arc.states if state not in states]
+    return states or [passive]
+
+
+def most(results):
+    """Largest rise and fall capacitance over a pin's runs"""
+    first = results[0]
+    return measure.PinResult(max(result.rise_capacitance for result in results),
+                             max(result.fall_capacitance for result in results),
+                             first.rise_energy, first.fall_energy)
 
 
 def assemble(cell, done):
@@ -109,33 +127,25 @@ def assemble(cell, done):
             result.leakage.append((when(state), done[("leakage", k)]))
         return result
     for index, arc in enumerate(cell.arcs):
-        if arc.kind == "three_state_disable":
-            continue
         grids = [done[("arc", index, number)] for number in range(len(arc.states))]
-        if arc.kind == "three_state_enable":
-            # each side state enables the output to one rail
+        if arc.kind in ("three_state_enable", "three_state_disable"):
+            # each side state moves the output to or from one rail
             merged = measure.Grid({}, {}, {})
             for grid in grids:
                 for edge in grid.delay:
                     if edge in merged.delay:
-                        merged = measure.slowest([merged, grid])
-                    else:
-                        merged.delay[edge], merged.slew[edge], merged.energy[edge] = \
-                            grid.delay[edge], grid.slew[edge], grid.energy[edge]
+                        raise measure.CharacteriseError(f"{cell.name}: two states of {arc.name} give {edge}")
+                    merged.delay[edge], merged.slew[edge] = grid.delay[edge], grid.slew[edge]
+                    if edge in grid.energy:
+                        merged.energy[edge] = grid.energy[edge]
             result.arcs.append((arc, merged))
-            disable = next(other for other in cell.arcs if other.kind == "three_state_disable"
-                           and other.pin == arc.pin and other.output == arc.output)
-            gone = measure.Grid({}, {}, {})
-            for grid in grids:
-                for edge, rows in grid.disable.items():
-                    gone.delay[edge] = rows
-                    gone.slew[edge] = grid.disable_slew[edge]
-            result.arcs.append((disable, gone))
         else:
             result.arcs.append((arc, measure.slowest(grids)))
-    for pin in cell.inputs + list(cell.three_state):
-        _, passive = pin_state(cell, pin) if pin in cell.inputs else (None, False)
-        result.pins[pin] = (done[("pin", pin)], passive)
+    for pin in cell.inputs:
+        runs = [done[("pin", pin, number)] for number in range(len(pin_states(cell, pin)))]
+        result.pins[pin] = (most(runs), pin_state(cell, pin)[1])
+    for output in cell.three_state:
+        result.pins[output] = (done[("pin", output, 0)], False)
     for state, power in zip(leakage_states(cell), done[("leakage",)]):
         result.leakage.append((when(state), power))
     return result
@@ -206,11 +216,19 @@ def table_lines(kind, template, index_1, index_2, rows, indent):
     return lines
 
 
+def templates(settings):
+    """Template names that carry their sizes"""
+    size = f"{len(settings.slews)}x{len(settings.loads)}"
+    square = f"{len(settings.constraint_slews)}x{len(settings.constraint_slews)}"
+    return (f"delay_{size}", f"energy_{size}", f"constraint_{square}", f"width_{len(settings.constraint_slews)}")
+
+
 def liberty(corner_name, results, settings=None):
     settings = settings or measure.Settings()
     corner = spice.corner(corner_name)
     name = Path(corner.lib).stem
     slews, loads, constraint = settings.slews, settings.loads, settings.constraint_slews
+    delay, energy, constrained, width = templates(settings)
     out = [f"/* Generated by leakmux.char ({GENERATOR}) from the extracted netlists; do not edit. */",
            f"library ({name}) {{",
            "  delay_model : table_lookup;",
@@ -239,25 +257,25 @@ def liberty(corner_name, results, settings=None):
            f"    voltage : {corner.vdd};",
            "  }",
            f"  default_operating_conditions : {name};",
-           "  lu_table_template (delay_5x5) {",
+           f"  lu_table_template ({delay}) {{",
            "    variable_1 : input_net_transition;",
            "    variable_2 : total_output_net_capacitance;",
            f'    index_1 ("{numbers(slews)}");',
            f'    index_2 ("{numbers(loads)}");',
            "  }",
-           "  power_lut_template (energy_5x5) {",
+           f"  power_lut_template ({energy}) {{",
            "    variable_1 : input_transition_time;",
            "    variable_2 : total_output_net_capacitance;",
            f'    index_1 ("{numbers(slews)}");',
            f'    index_2 ("{numbers(loads)}");',
            "  }",
-           "  lu_table_template (constraint_3x3) {",
+           f"  lu_table_template ({constrained}) {{",
            "    variable_1 : constrained_pin_transition;",
            "    variable_2 : related_pin_transition;",
            f'    index_1 ("{numbers(constraint)}");',
            f'    index_2 ("{numbers(constraint)}");',
            "  }",
-           "  lu_table_template (width_3) {",
+           f"  lu_table_template ({width}) {{",
            "    variable_1 : related_pin_transition;",
            f'    index_1 ("{numbers(constraint)}");',
            "  }"]
@@ -270,6 +288,7 @@ def liberty(corner_name, results, settings=None):
 def cell_lines(result, settings):
     cell = result.cell
     slews, loads, constraint = settings.slews, settings.loads, settings.constraint_slews
+    delay, energy, constrained, width = templates(settings)
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
     mean = sum(power for _, power in result.leakage) / len(result.leakage)
     lines.append(f"    cell_leakage_power : {mean:.5g};")
@@ -298,9 +317,9 @@ def cell_lines(result, settings):
                 lines.append(f'        when : "{arc.when}";')
             for edge in ("rise", "fall"):
                 if edge in grid.delay:
-                    lines += table_lines(f"cell_{edge}", "delay_5x5", slews, loads, grid.delay[edge], 8)
+                    lines += table_lines(f"cell_{edge}", delay, slews, loads, grid.delay[edge], 8)
                 if edge in grid.slew:
-                    lines += table_lines(f"{edge}_transition", "delay_5x5", slews, loads, grid.slew[edge], 8)
+                    lines += table_lines(f"{edge}_transition", delay, slews, loads, grid.slew[edge], 8)
             lines.append("      }")
         for arc, grid in result.arcs:
             if arc.output != output or not grid.energy:
@@ -310,7 +329,7 @@ def cell_lines(result, settings):
                 lines.append(f'        when : "{arc.when}";')
             for edge in ("rise", "fall"):
                 if edge in grid.energy:
-                    lines += table_lines(f"{edge}_power", "energy_5x5", slews, loads, grid.energy[edge], 8)
+                    lines += table_lines(f"{edge}_power", energy, slews, loads, grid.energy[edge], 8)
             lines.append("      }")
         lines.append("    }")
 
@@ -325,15 +344,15 @@ def cell_lines(result, settings):
         if cell.sequential and pin == cell.ff["clocked_on"]:
             lines.append("      clock : true;")
             lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
-            lines += table_lines("rise_constraint", "width_3", constraint, None, result.widths["high"], 8)
-            lines += table_lines("fall_constraint", "width_3", constraint, None, result.widths["low"], 8)
+            lines += table_lines("rise_constraint", width, constraint, None, result.widths["high"], 8)
+            lines += table_lines("fall_constraint", width, constraint, None, result.widths["low"], 8)
             lines.append("      }")
         if cell.sequential and pin == cell.ff["next_state"]:
             for kind in ("setup", "hold"):
                 lines += ["      timing () {", f'        related_pin : "{cell.ff["clocked_on"]}";',
                           f"        timing_type : {kind}_rising;"]
                 for edge in ("rise", "fall"):
-                    lines += table_lines(f"{edge}_constraint", "constraint_3x3", constraint, constraint,
+                    lines += table_lines(f"{edge}_constraint", constrained, constraint, constraint,
                                          result.constraints[(kind, edge)], 8)
                 lines.append("      }")
         if passive:

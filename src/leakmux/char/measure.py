@@ -7,9 +7,9 @@ from leakmux import spice
 from leakmux.char.decks import (FAST_SLEW_NS, LEAD_NS, PRESET_NS, SETTLE_NS, SETTLE_NS_PER_PF, STEPS, Deck, Edge,
                                 net, ramp, source, window)
 
-SLEWS = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]
-LOADS = [0.001, 0.0234, 0.0648, 0.18, 0.3]
-CONSTRAINT_SLEWS = [0.0186, 0.3294, 1.263]
+SLEWS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0078, 0.0234, 0.0648, 0.18, 0.3]
+CONSTRAINT_SLEWS = [0.0186, 0.0966, 0.6408]
 # a capture counts when its clock-to-output delay is at most this much over the settled one
 PUSHOUT = 1.10
 BISECTION_STEPS = 8
@@ -18,11 +18,11 @@ NEIGHBOUR_SPAN_NS = 0.1
 WIDENINGS = 6
 PIN_SLEW = 0.0966
 CAPTURE_STEP_NS = 0.02
-DISABLE_TAU_NS = 0.5
 # an edge's window must end with its output this close to the rail, as a share of VDD
 SETTLED = 0.02
-DISABLE_CAP_PF = 0.01
-DISABLE_SPANS = 4
+# a disable ends when the driver's current into the held output has fallen to this share
+DISABLE_SHARE = 0.1
+DISABLE_LEAST_A = 1e-6
 FF_LOAD = 0.0065
 
 
@@ -45,8 +45,6 @@ class Grid:
     delay: dict          # edge ("rise"/"fall") -> rows over slew of values over load
     slew: dict
     energy: dict
-    disable: dict = field(default_factory=dict)   # edge -> delay rows, for a three-state output
-    disable_slew: dict = field(default_factory=dict)
 
 
 def point_name(kind, index):
@@ -128,12 +126,6 @@ def logic_table(runner, corner, cell, subckt_text, arc, state, settings):
         deck.drive_ramp(arc.pin, bool(initial), ["t1", "t2"])
         value = cell.functions[arc.output](levels)
         deck.add(f".ic v({net(arc.output)})={0 if value else vdd}")
-        # from the disabling edge's 50 % point a pull toward the other rail shows when the driver lets
-        # go; it has a time constant of DISABLE_TAU_NS with the load and DISABLE_CAP_PF more
-        target = 0 if value else vdd
-        deck.add(f"vpull pull 0 PWL(0 0 {{t2}} 0 {{t2+1p}} 1)",
-                 f"bpull {net(arc.output)} 0 i=v(pull)*{{(load+{DISABLE_CAP_PF}p)/{DISABLE_TAU_NS}n}}"
-                 f"*(v({net(arc.output)})-{target})")
         edges = {1: "rise" if value else "fall"}
         pin_rising = {1: not initial, 2: bool(initial)}
     for pin, level in levels.items():
@@ -145,9 +137,6 @@ def logic_table(runner, corner, cell, subckt_text, arc, state, settings):
         for j, load in enumerate(settings.loads):
             k = i * len(settings.loads) + j
             t1, t2, stop, span = point_times(slew, load, settings)
-            if arc.kind != "combinational":
-                # time for the pull to take a disabled output past 80 % of the swing
-                stop += DISABLE_SPANS * DISABLE_TAU_NS
             r = ramp(slew)
             deck.alter(r=r * 1e-9, load=load * 1e-12, t1=t1 * 1e-9, t2=t2 * 1e-9)
             deck.tran(stop, span / STEPS)
@@ -155,27 +144,59 @@ def logic_table(runner, corner, cell, subckt_text, arc, state, settings):
             ends[k] = {1: starts[k][2], 2: stop}
             names += measure_edges(deck, k, edges, arc.pin, pin_rising, arc.output, starts[k], ends[k],
                                    (0.0, LEAD_NS / 2))
-            if arc.kind != "combinational":
-                # delay to the output moving a tenth of the swing from its rail
-                moved = vdd * (0.9 if value else 0.1)
-                deck.control.append(f"meas tran z{k} trig v({net(arc.pin)}) val={vdd / 2:.6g} "
-                                    f"td={starts[k][2]:.6g}n {'rise' if pin_rising[2] else 'fall'}=1 "
-                                    f"targ v({net(arc.output)}) val={moved:.6g} td={starts[k][2]:.6g}n "
-                                    f"{'fall' if value else 'rise'}=1")
-                # its slew under the pull, from 20 % to 80 % of the way to the other rail
-                deck.slew(f"zs{k}", arc.output, not value, starts[k][2])
-                deck.prints(f"z{k}", f"zs{k}")
-                names += [f"z{k}", f"zs{k}"]
     label = f"{cell.name}/{corner}/{arc.name}/" + "".join(f"{pin}{level}" for pin, level in levels.items())
     text = runner.run(label.replace("/", "_"), deck.text())
     values = spice.read_values(text, names, label)
-    grid = to_grid(values, edges, starts, ends, settings, vdd, label)
-    if arc.kind != "combinational":
-        # the disabled output leaves the level it was driven to: 1 to z is a fall, 0 to z a rise
-        edge = "fall" if value else "rise"
-        points = [[i * len(settings.loads) + j for j in range(len(settings.loads))] for i in range(len(settings.slews))]
-        grid.disable[edge] = [[values[f"z{k}"] * 1e9 for k in row] for row in points]
-        grid.disable_slew[edge] = [[values[f"zs{k}"] * 1e9 for k in row] for row in points]
+    return to_grid(values, edges, starts, ends, settings, vdd, label)
+
+
+def disable_table(runner, corner, cell, subckt_text, arc, state, settings):
+    """A three-state output held by a source at the rail opposite its driven level, so that the driver
+    pushes a steady current into it; the disable delay runs from the disabling edge's 50 % point to
+    that current falling to DISABLE_SHARE of its value, and the transition is the current's fall from
+    80 % to 20 %. The held output carries no load, so each slew's figure stands for every load."""
+    vdd = spice.corner(corner).vdd
+    levels = dict(state)
+    value = cell.functions[arc.output](levels)
+    disabled_at_one = arc.sense == "positive_unate"
+    deck = Deck(f"{cell.name} {arc.name} {state}", corner, cell, subckt_text)
+    t1, t2, _, _ = point_times(settings.slews[0], settings.loads[0], settings)
+    deck.add(f".param r={ramp(settings.slews[0])}n t1={t1}n t2={t2}n")
+    deck.drive_ramp(arc.pin, disabled_at_one, ["t1", "t2"])
+    for pin, level in levels.items():
+        deck.level(pin, level)
+    deck.add(f"vhold {net(arc.output)} 0 {0 if value else vdd}")
+    trig = "rise" if disabled_at_one else "fall"
+    names = []
+    for i, slew in enumerate(settings.slews):
+        r = ramp(slew)
+        t1 = LEAD_NS + r / 2
+        t2 = t1 + r + 1.0
+        stop = t2 + r / 2 + 1.0
+        deck.alter(r=r * 1e-9, t1=t1 * 1e-9, t2=t2 * 1e-9)
+        deck.tran(stop, (stop - t2 + r) / STEPS)
+        deck.current(f"on_{i}", "vhold", t2 - r / 2 - 0.3, t2 - r / 2 - 0.01)
+        deck.control += [f"let off_{i} = {DISABLE_SHARE}*on_{i}", f"let high_{i} = 0.8*on_{i}",
+                         f"let low_{i} = 0.2*on_{i}"]
+        after = t2 - r / 2 - 0.01
+        deck.control += [
+            f"meas tran z_{i} trig v({net(arc.pin)}) val={vdd / 2:.6g} td={after:.6g}n {trig}=1 "
+            f"targ i(vhold) val=$&off_{i} td={after:.6g}n cross=1",
+            f"meas tran zs_{i} trig i(vhold) val=$&high_{i} td={after:.6g}n cross=1 "
+            f"targ i(vhold) val=$&low_{i} td={after:.6g}n cross=1"]
+        deck.prints(f"on_{i}", f"z_{i}", f"zs_{i}")
+        names += [f"on_{i}", f"z_{i}", f"zs_{i}"]
+    label = f"{cell.name}/{corner}/{arc.name}/" + "".join(f"{pin}{level}" for pin, level in levels.items())
+    values = spice.read_values(runner.run(label.replace("/", "_"), deck.text()), names, label)
+    for i in range(len(settings.slews)):
+        if abs(values[f"on_{i}"]) < DISABLE_LEAST_A:
+            raise CharacteriseError(f"{label}: the enabled driver pushes only {values[f'on_{i}']:.3g} A into the "
+                                    f"held output, so it does not drive it")
+    # the output leaves the level it was driven to: 1 to z is a fall, 0 to z a rise
+    edge = "fall" if value else "rise"
+    grid = Grid({}, {}, {})
+    grid.delay[edge] = [[values[f"z_{i}"] * 1e9] * len(settings.loads) for i in range(len(settings.slews))]
+    grid.slew[edge] = [[values[f"zs_{i}"] * 1e9] * len(settings.loads) for i in range(len(settings.slews))]
     return grid
 
 
@@ -246,6 +267,7 @@ def flop_table(runner, corner, cell, subckt_text, arc, settings):
              "{c3-r/2} 0 {c3+r/2} {vdd} {c3f-r/2} {vdd} {c3f+r/2} 0)")
     deck.add(f"{source(data)} {net(data)} 0 PWL(0 0 {{d1-fast/2}} 0 {{d1+fast/2}} {{vdd}} "
              "{d0-fast/2} {vdd} {d0+fast/2} 0)")
+    # the other output is left open, as the sign-off measures it
     deck.load(arc.output, "load")
     true_output = cell.functions[arc.output].text.strip() == "IQ"
     edges = {1: "rise" if true_output else "fall", 3: "fall" if true_output else "rise"}
@@ -429,35 +451,41 @@ def constraint_table(runner, corner, cell, subckt_text, kind, rising, settings):
 
 
 def width_table(runner, corner, cell, subckt_text, phase, settings):
-    """Least high or low CLK pulse (50 % to 50 %) after which the flop still stores, over CLK slews"""
+    """Least high or low CLK pulse (50 % to 50 %) after which the flop still stores, over CLK slews:
+    the larger of the widths for storing 1 and for storing 0"""
     vdd = spice.corner(corner).vdd
     widths = []
     for i, clock_slew in enumerate(settings.constraint_slews):
-        where = f"{cell.name}/{corner}/width_{phase}/{i}"
+        found = {}
+        for stored in (1, 0):
+            where = f"{cell.name}/{corner}/width_{phase}_{stored}/{i}"
 
-        def scenario(width):
-            if phase == "high":
-                return Scenario(preset=0, before=1, expect=1, clock_slew=clock_slew, high=width)
-            return Scenario(preset=0, before=1, expect=1, clock_slew=clock_slew, low=width)
+            def scenario(width, stored=stored):
+                pulse = {"high": width} if phase == "high" else {"low": width}
+                return Scenario(preset=1 - stored, before=stored, expect=stored, clock_slew=clock_slew, **pulse)
 
-        wide = 2.0 + 2 * ramp(clock_slew)
-        reference = capture_run(runner, corner, cell, subckt_text, f"width_{phase}_{i}_nominal", scenario(wide))
-        if not captured(reference, scenario(wide), vdd):
-            raise CharacteriseError(f"{where}: the flop does not store with a {wide:.3g} ns pulse")
-        runs = [0]
+            wide = 2.0 + 2 * ramp(clock_slew)
+            name = f"width_{phase}_{stored}_{i}"
+            reference = capture_run(runner, corner, cell, subckt_text, f"{name}_nominal", scenario(wide))
+            if not captured(reference, scenario(wide), vdd):
+                raise CharacteriseError(f"{where}: the flop does not store with a {wide:.3g} ns pulse")
+            runs = [0]
 
-        def passes(width):
-            runs[0] += 1
-            test = scenario(width)
-            result = capture_run(runner, corner, cell, subckt_text, f"width_{phase}_{i}_{runs[0]}", test)
-            return captured(result, test, vdd, reference.delay)
+            def passes(width, scenario=scenario, name=name, reference=reference):
+                runs[0] += 1
+                test = scenario(width)
+                result = capture_run(runner, corner, cell, subckt_text, f"{name}_{runs[0]}", test)
+                return captured(result, test, vdd, reference.delay)
 
-        if widths:
-            centre, span = widths[-1], NEIGHBOUR_SPAN_NS + ramp(clock_slew) / 2
-        else:
-            centre, span = ramp(clock_slew), ramp(clock_slew) / 2 + 0.1
-        good, bad = bracket(passes, centre, span, +1, where)
-        widths.append(bisect(passes, good, bad))
+            if found:
+                centre, span = max(found.values()), NEIGHBOUR_SPAN_NS
+            elif widths:
+                centre, span = widths[-1], NEIGHBOUR_SPAN_NS + ramp(clock_slew) / 2
+            else:
+                centre, span = ramp(clock_slew), ramp(clock_slew) / 2 + 0.1
+            good, bad = bracket(passes, centre, span, +1, where)
+            found[stored] = bisect(passes, good, bad)
+        widths.append(max(found.values()))
     return widths
 
 
@@ -518,7 +546,7 @@ def pin_run(runner, corner, cell, subckt_text, pin, state, preset=None):
         deck.current(f"i{number}", "vvdd", starts[number] - 0.3, starts[number] - 0.01)
         names += [f"pin{number}", f"q{number}", f"i{number}"]
     deck.prints(*names)
-    label = f"{cell.name}/{corner}/pin_{pin}"
+    label = f"{cell.name}/{corner}/pin_{pin}_" + "".join(f"{other}{level}" for other, level in state.items())
     values = spice.read_values(runner.run(label.replace("/", "_"), deck.text()), names, label)
     energies = {}
     for number in (1, 2):
