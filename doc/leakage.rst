@@ -129,27 +129,32 @@ Results
 -------
 
 The figures below were printed by ``signoff sim signoff/leakmux.toml leakage
---corner tt`` and ``--corner ss``, run on a working tree that was not committed,
-with the extracted netlists of that tree and the Liberty that leakmux.char wrote
-to build/lib in it. Leakage is in pA and the slope, the inverse of the drive,
-in ns/pF.
+--corner tt`` and ``--corner ss`` on commit d584213, with the extracted netlists
+and the Liberty (build/lib) that ``make library`` and ``make liberty`` built
+from that commit. Leakage is in pA and the slope, the inverse of the drive, in
+ns/pF (between the two largest loads at the second input slew).
 
 ==========  ======  ==============  =======  ======  =====  ===============  =============  =======  ======  =====  =====
 cell        corner  worst state     worst    mean    slope  kit neighbour    worst state    worst    mean    slope  ratio
 ==========  ======  ==============  =======  ======  =====  ===============  =============  =======  ======  =====  =====
-lm_mux2_1   tt      A0 A1 S 1 0 1   123.4    106.4   2.781  sg13g2_mux2_1    0 1 1          210.4    187.1   2.789  0.585
-lm_mux2_1   ss      A0 A1 S 1 0 1   687.2    575.7   4.360  sg13g2_mux2_1    0 1 1          1368.8   966.6   4.355  0.503
-lm_einvn_1  tt      A TE_B 1 0      161.6    125.8   2.883  sg13g2_einvn_2   1 0            216.7    145.3   2.908  0.739
-lm_einvn_1  ss      A TE_B 1 0      1218.4   778.4   4.532  sg13g2_einvn_2   0 1, Z at VSS  1401.8   843.8   4.552  0.865
-lm_xor2_1   tt      A B 1 1         131.6    112.5   2.766  sg13g2_xor2_1    1 1            152.2    139.1   5.799  0.412
-lm_xor2_1   ss      A B 1 1         864.9    729.6   4.335  sg13g2_xor2_1    1 1            1143.6   788.0   9.090  0.361
-lm_saff_1   tt      CLK D Q 1 1 0   327.2    266.2   2.487  sg13g2_dfrbp_1   0 0 1          493.6    454.7   2.815  0.586
-lm_saff_1   ss      CLK D Q 0 1 0   1643.4   1488.6  3.919  sg13g2_dfrbp_1   0 0 1          2904.8   2576.5  4.399  0.504
+lm_mux2_1   tt      A0 A1 S 1 0 1   123.4    106.4   2.755  sg13g2_mux2_1    0 1 1          210.4    187.1   2.767  0.584
+lm_mux2_1   ss      A0 A1 S 1 0 1   687.2    575.7   4.315  sg13g2_mux2_1    0 1 1          1368.8   966.6   4.334  0.500
+lm_einvn_1  tt      A TE_B 1 0      161.6    125.8   2.868  sg13g2_einvn_2   1 0            216.7    145.3   2.889  0.740
+lm_einvn_1  ss      A TE_B 1 0      1218.4   778.4   4.514  sg13g2_einvn_2   0 1, Z at VSS  1401.8   843.8   4.530  0.866
+lm_xor2_1   tt      A B 1 1         131.6    112.5   2.751  sg13g2_xor2_1    1 1            152.2    139.1   5.788  0.411
+lm_xor2_1   ss      A B 1 1         864.9    729.6   4.313  sg13g2_xor2_1    1 1            1143.6   788.0   9.067  0.360
+lm_saff_1   tt      CLK D Q 1 1 0   327.2    266.2   2.433  sg13g2_dfrbp_1   0 0 1          493.6    454.7   2.776  0.581
+lm_saff_1   ss      CLK D Q 0 1 0   1643.4   1488.6  3.825  sg13g2_dfrbp_1   0 0 1          2904.8   2576.5  4.335  0.499
 ==========  ======  ==============  =======  ======  =====  ===============  =============  =======  ======  =====  =====
+
+Note that lm_saff_1 is 11.7 % stronger than sg13g2_inv_1 at tt (2.43 against
+2.76 ns/pF), past the 10 % that the drive requires (signoff/pending), so the
+drive scaling lowers its kit figure by that much; its plain worst-state ratio is
+0.66 at tt and 0.57 at ss.
 
 The states of sg13g2_dfrbp_1 are CLK, D and the stored Q, with RESET_B at VDD.
 Each of the four cells is below its neighbour at both corners (cells_below_kit =
 4 at tt and at ss). lm_xor2_1 has the lowest ratio because sg13g2_xor2_1 has half
 the drive of sg13g2_inv_1, and lm_einvn_1 the highest, because the enabled state
 with A = 1 is set by the off output PMOS that the drive fixes. A corner took 10
-ngspice runs and 10 to 15 CPU-s.
+ngspice runs and 10 to 11 CPU-s.
