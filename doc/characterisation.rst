@@ -123,5 +123,9 @@ Run count and time
 ------------------
 
 The characteriser prints its ngspice run count and CPU time for each cell and
-corner. Most of the time goes into the flip-flop's constraint searches, which
-are chains of short runs.
+corner. Most of the time goes into the flip-flop's constraint and pulse-width
+searches, which are chains of short runs. On commit d584213, held to two cores
+with ``taskset -c 0,1`` and run with ``--jobs 2``, both corners took 1,184
+ngspice runs, 937 CPU-s and 472 s (the budget is 1,200 CPU-s and 10 minutes
+on two cores), and lm_saff_1 took 807 CPU-s of it. The Liberty it wrote was
+byte for byte the committed one.
