@@ -38,27 +38,27 @@ The table below is the project's own record of those findings. Each row names th
      - A floating disabled output picks the wrong worst state at 125 C. sg13g2_einvn_2 with TE_B = 1 and A = 0 draws 1.40 nA with Z held low and 0.32 nA with Z floating.
      - medium
      - Each disabled vector is measured with Z floating, held at VSS and held at VDD, and the largest counts. The kit neighbour is measured the same way, and Liberty keeps the floating convention.
-     - The worst-state pick test on sg13g2_einvn_2 at ss and tt. Not built yet; on signoff/pending.
+     - tests/test_leakage.py (the worst-state pick on unequal inputs in both orders; on the extracted sg13g2_einvn_2 the disabled A = 0 state with Z held at VSS is the worst at ss, 1.40 nA, and the enabled A = 1 state at tt). The leakage bench at both corners.
    * - 6
      - Flip-flop states are undefined. An unforced operating point of the output latch settles near 0.6 V and draws 26 uA, a toggle flop starts at X in Icarus, and a current read 40 ns after a transient is 2 to 7 times the settled value.
      - medium
      - The pattern flop is cleared by load through an lm_mux2. Leakage states are set by a transient and then solved as an operating point with .nodeset, and the run fails unless Q and QN sit at the intended rails.
-     - The flip-flop state test (an unforced point is refused, one state is compared with a 3 us transient) and the Icarus mode 2 phase test. Not built yet; on signoff/pending.
+     - tests/test_leakage.py (an unforced operating point of lm_saff_1 is refused; one state at ss agrees with a 3 us transient within 5 %). The Icarus mode 2 phase test is part of the PRBS7 block, not built yet; on signoff/pending.
    * - 7
      - A longer PMOS raises leakage at ss. At 125 C about 100 pA per um flows to the NWell at any length, so L = 0.18 um costs 17 % more at equal drive.
      - medium
      - The lever table covers both corners, output stages keep PMOS at 0.13 um, and the cells of the specification are planned without the einvn pair.
-     - The leakage bench at both corners. Not built yet; on signoff/pending.
+     - The leakage bench at both corners (doc/leakage.rst gives the figures).
    * - 8
      - Drive read from the kit's cell names is wrong. sg13g2_einvn_2 and sg13g2_ebufn_2 have the drive of sg13g2_inv_1 (2.89 against 2.76 ns/pF), and sg13g2_xor2_1 has half of it, so a kit figure halved for an X1 cell would set a target that cannot be met.
      - medium
      - Drive is defined as the measured load slope, each cell is tied to a kit inverter within 10 %, and the kit figure is scaled by the measured drive ratio from the locked neighbour table.
-     - The drive test on every cell. Not built yet; on signoff/pending.
+     - tests/test_drive.py on every built cell, with unequal values in both orders and just past 10 % each way. lm_saff_1 misses it (11.7 % strong at tt), a listed miss on signoff/pending.
    * - 9
      - Characterisation overruns its budget. The planned grid needs about 3,350 transients a corner, 33 minutes on 2 cores with one process per point.
      - high
      - Delay tables are 5 by 5 and constraint tables 3 by 3 with an 8-step bisection. One ngspice process runs a whole table with alterparam, at a 20 ps maximum step.
-     - The run count and CPU time that the characteriser prints, against the CI budget. Not built yet; on signoff/pending.
+     - The run count and CPU time that the characteriser prints: 1,184 runs, 937 CPU-s and 472 s for both corners on two cores (doc/characterisation.rst). Delay tables are now 6 by 6 and each point has its own window (review of the characteriser, row 12).
    * - 10
      - The block ngspice runs overrun. A 474-transistor stand-in costs 4.2 CPU-s per simulated ns at a 5 ps step, so every seed over 137 clocks at two corners does not fit in 8 minutes.
      - high
@@ -68,7 +68,7 @@ The table below is the project's own record of those findings. Each row names th
      - Verilog delays taken from the tt tables fall below the range of the ss tables (sg13g2_mux2_1 A0 to X rise is 78 ps at tt, and the ss minimum is 121 ps), which the liberty check refuses.
      - medium
      - Each specify value is chosen inside the overlap of every corner's range by a chooser function with its own tests.
-     - The specify chooser test and the ``signoff`` liberty check at both corners. Not built yet; on signoff/pending.
+     - tests/test_views.py (unequal ranges in both orders, disjoint ranges fail) and the ``signoff`` liberty check at both corners.
    * - 12
      - The platform's make_tracks.tcl places Metal2 on a 0.42 um pitch, so pins and Metal2 drawn at x = 0.48 k miss the router's tracks in six of seven placements.
      - medium
@@ -78,14 +78,15 @@ The table below is the project's own record of those findings. Each row names th
      - ngspice exits 0 when a measure fails. Three of four measures failed at the largest slew and load of sg13g2_mux2_1 in a 5 ns window.
      - medium
      - The characteriser reads every measure and fails on a missing or non-finite value, and the window is sized from the largest slew and load.
-     - A characteriser test with a window that is too short, which must fail. Not built yet; on signoff/pending.
+     - tests/test_char.py (a window too short for the largest slew and load fails, and so does one that ends before the output settles).
 
 Cases from a second review
 --------------------------
 
 A second review read the plan and the specification and simulated nothing. Both
-cases hold for the plan. Neither part is built yet, so each rule is recorded
-where the part will be built and the case stands on signoff/pending.
+cases hold for the plan. The leakage bench of case 1 is built; the block of
+case 2 is not yet, so its rule is recorded where the block will be built and the
+case stands on signoff/pending.
 
 .. list-table:: Cases from a second review
    :header-rows: 1
@@ -98,7 +99,7 @@ where the part will be built and the case stands on signoff/pending.
    * - 1
      - Leakage supplied through input pins is missing from the leakage ratio. A pass-gate core (the planned lm_xor2_1) leaks from an input pin through the pass gates into VSS, and no supply current shows it.
      - Standby leakage is defined as the total static power of all sources (supplies, inputs and held outputs) divided by VDD.
-     - Not built yet. The definition is in the document "Standby leakage", which the leakage bench follows, and signoff/pending holds the row library:leakage:input_pins. In a throwaway ngspice run on the netlists extracted from the layouts of the first generator (not kept in the repository), the worst state of lm_mux2_1 at tt drew 118.8 pA from the supplies and 123.4 pA as total power over VDD, because its inputs reach only gates. The pass-gate cell that the case is about is not built.
+     - Built. The leakage bench counts the power of every source over VDD (src/leakmux/leakage.py, the document "Standby leakage"); on lm_xor2_1 at ss up to 208 pA of the 865 pA worst state flows through the input pins. tests/test_leakage.py checks each state of lm_xor2_1 against the sum of its devices simulated alone, pins included.
    * - 2
      - No block check covers the out_n data, strong = 1, or modes 1 and 3. The planned block checks could pass with the X2 driver of out_n fed inverted data.
      - Icarus runs all four modes with strong at 0 and at 1, compares out_p and out_n with the model, and checks the enable pin of all four drivers. The level of mode 3 is stated.
