@@ -355,9 +355,10 @@ tuned. They are recorded here as rows 4 to 6.
 Review of the characteriser
 ---------------------------
 
-The characteriser (leakmux.char) was reviewed by a helper with no part in it,
-with the architecture and doc/characterisation.rst. It ran its own decks and the
-characteriser on single cells at ss and at the largest slew and load. Rows 7 to
+A helper with no part in the characteriser (leakmux.char) read its code against
+the architecture and doc/characterisation.rst, and ran its own decks and the
+characteriser on single cells at ss and at the largest slew and load. It did not
+read the Verilog writer or the leakage bench, and ran few cases at tt. Rows 7 to
 13 are its findings. Rows 14 to 18 were found while its tests were written, each
 by a case that failed before the fix.
 

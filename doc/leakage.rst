@@ -43,7 +43,7 @@ To see every figure of one corner, run::
 
     signoff sim signoff/leakmux.toml leakage --corner tt
 
-You can also run the bench by hand from the project root, which puts its runs
+You can also run the bench from a shell in the project root, which puts its runs
 in build/leakage/<corner>::
 
     PYTHONPATH=src build/venv/bin/python -m leakmux.leakage --corner ss

@@ -1,4 +1,4 @@
-// lm_xor2_1 with a specify block written by hand
+// lm_xor2_1 whose body already holds a specify block, which the writer must refuse
 `timescale 1ns/1ps
 module lm_xor2_1 (A, B, X);
   input A, B;
