@@ -6,7 +6,7 @@ CONFIG := signoff/leakmux.toml
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv library views extract liberty verilog test saff-bench clean
+.PHONY: venv library views extract liberty verilog synth test saff-bench clean
 
 venv: $(VENV)/.installed
 
@@ -39,6 +39,15 @@ liberty: extract
 # Rewrite the specify block of each verilog/<cell>.v from build/lib, keeping the module body.
 verilog: venv
 	PYTHONPATH=src $(VENV)/bin/python -m leakmux.views
+
+synth: build/block/prbs7_synth.v
+
+# Map the PRBS7 RTL onto the lm_ cells and kit glue, then check the drivers of the netlist.
+build/block/prbs7_synth.v: block/prbs7/prbs7.v block/prbs7/synth.tcl lib/leakmux_tt_1p20V_25C.lib \
+		src/leakmux/block.py | venv
+	mkdir -p build/block
+	yosys -q -l build/block/synth.log -c block/prbs7/synth.tcl
+	PYTHONPATH=src $(VENV)/bin/python -m leakmux.block $@ || { rm -f $@; exit 1; }
 
 # Copy the LEF and Liberty just built over the committed views, after a layout or circuit change,
 # and write the Verilog specify blocks from that Liberty.

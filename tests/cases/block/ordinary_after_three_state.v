@@ -1,0 +1,12 @@
+// out_p driven by lm_einvn_1 and, listed after it, a kit buffer
+
+module prbs7(clk, a, oe_b, out_p, out_n);
+  input clk;
+  input a;
+  input oe_b;
+  output out_p;
+  output out_n;
+  lm_einvn_1 drive_p (.A(a), .TE_B(oe_b), .Z(out_p));
+  sg13g2_buf_1 buffer (.A(a), .X(out_p));
+  lm_einvn_1 drive_n (.A(a), .TE_B(oe_b), .Z(out_n));
+endmodule

@@ -1,0 +1,7 @@
+// An input port joined to out_n beside its three-state driver
+
+module prbs7 (input clk, input a, input oe_b, output out_p, output out_n);
+  lm_einvn_1 drive_p (.A(a), .TE_B(oe_b), .Z(out_p));
+  lm_einvn_1 drive_n (.A(a), .TE_B(oe_b), .Z(out_n));
+  assign out_n = clk;
+endmodule
