@@ -6,7 +6,7 @@ CONFIG := signoff/leakmux.toml
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv library views extract liberty verilog synth test saff-bench clean
+.PHONY: venv library views extract liberty verilog synth block test saff-bench clean
 
 venv: $(VENV)/.installed
 
@@ -48,6 +48,19 @@ build/block/prbs7_synth.v: block/prbs7/prbs7.v block/prbs7/synth.tcl lib/leakmux
 	mkdir -p build/block
 	yosys -q -l build/block/synth.log -c block/prbs7/synth.tcl
 	PYTHONPATH=src $(VENV)/bin/python -m leakmux.block $@ || { rm -f $@; exit 1; }
+
+BLOCK_FLOW := build/block/flow
+BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/prbs7/base
+
+# Place and route the PRBS7 block from scratch with OpenROAD-flow-scripts and copy the final views to
+# build/block. It needs the GDS of `make library` and the Liberty of `make liberty`.
+block: build/block/prbs7_synth.v
+	rm -rf $(BLOCK_FLOW)
+	mkdir -p $(BLOCK_FLOW)
+	$(MAKE) -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/prbs7/config.mk) \
+		WORK_HOME=$(abspath $(BLOCK_FLOW)) finish
+	for kind in odb gds v spef; do cp $(BLOCK_RESULTS)/6_final.$$kind build/block/; done
+	PYTHONPATH=src $(VENV)/bin/python -m leakmux.block build/block/6_final.v
 
 # Copy the LEF and Liberty just built over the committed views, after a layout or circuit change,
 # and write the Verilog specify blocks from that Liberty.
