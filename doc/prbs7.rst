@@ -1,0 +1,98 @@
+PRBS7 block
+===========
+
+The PRBS7 block proves the library in a placed and routed design. It drives a
+pseudo-random pattern of the polynomial x^7 + x^3 + 1, its complement, a clock
+pattern or a static level onto two shared three-state outputs. Every register is
+an lm_saff_1, every multiplexer an lm_mux2_1, the feedback an lm_xor2_1 and each
+output driver an lm_einvn_1. The kit's cells are used only for the ties, the
+input and clock buffers, and fill.
+
+Ports
+-----
+
+==========  =========  ================================================================
+port        direction  use
+==========  =========  ================================================================
+clk         in         shift clock
+load        in         1 loads seed[7:1] on the next rising edge and clears the pattern flop
+seed[7:1]   in         start state, never all zeros
+mode[1:0]   in         0 PRBS7, 1 inverted PRBS7, 2 clock pattern (1010), 3 static level
+oe_b        in         0 enables the output drivers
+strong      in         reserved for the X2 drivers, which are not built yet; it drives nothing
+out_p       out        pattern, three-state
+out_n       out        complement of out_p, three-state
+==========  =========  ================================================================
+
+The port ``strong`` is a keyword of SystemVerilog, so the RTL escapes its name,
+and Icarus compiles the block as Verilog-2005.
+
+Operation
+---------
+
+The register q1 to q7 shifts toward q7, and stage 1 takes q3 XOR q7. The rising
+edge that samples load = 1 stores seed[k] in qk. A retiming lm_saff_1 holds the
+selected pattern bit, so out_p shows after edge n the bit that q7 held after
+edge n - 1, a latency of one clock at every corner. After a load in mode 0,
+out_p gives seed[7], seed[6] and so on to seed[1], then the feedback bits, and
+repeats after 127 clocks from any non-zero seed.
+
+==========  ================================================================
+mode        out_p
+==========  ================================================================
+0           q7 of the clock before (PRBS7)
+1           its complement
+2           1, 0, 1, 0, ... from the first edge after the last load edge
+3           1
+==========  ================================================================
+
+out_n is always the complement of out_p. While oe_b is 1, both outputs are at
+high impedance. The pattern flop of mode 2 is cleared while load is high, so
+its phase after a load is defined.
+
+Until lm_mux4_1, lm_mux2i_1, lm_xnor2_1, lm_einvn_2, lm_ebufn_1 and lm_ebufn_2
+exist, the pattern select is three lm_mux2_1, and each output has one
+lm_einvn_1 (out_p fed from the complement of the retimed bit). signoff/pending
+lists what this leaves out.
+
+Clock and timing
+----------------
+
+The locked specification sets the clock of each corner, and the timing bench
+and the ngspice bench read the same parameter:
+
+======  ==============  =====================================================
+corner  prbs_clock_ns   conditions
+======  ==============  =====================================================
+tt      1.0             1.20 V, 25 C, lm_ tt Liberty and the kit's typical
+ss      1.6             1.08 V, 125 C, lm_ ss Liberty and the kit's slow
+======  ==============  =====================================================
+
+The outputs carry 50 fF in the SDC, and inputs and outputs have 20 % of the
+period as external delay.
+
+Build
+-----
+
+``make synth`` maps block/prbs7/prbs7.v onto the lm_ cells and the kit's ties
+with the block's own Yosys script (block/prbs7/synth.tcl), which fails on any
+net with more than one driver other than out_p and out_n, and on a driver of
+those two that is no three-state lm_ output. ``make block`` then runs
+OpenROAD-flow-scripts on that netlist (block/prbs7/config.mk) and copies the
+final database, GDS, netlist and SPEF to build/block. The flow uses the block's
+own track script (Metal1 and Metal3 at y = 0.42 k, Metal2 and Metal4 at
+x = 0.48 k), a supply ring with Metal1 rails, and dont_touch on every lm_
+instance. The dont_touch is lifted only while clock tree synthesis and input
+buffering run, because both stop on a dont_touch instance (ODB-0370 and
+RSZ-3009), and it is set again before repair.
+
+The sign-off's routed check runs DRC and LVS of build/block/6_final.gds, and
+its block_timing bench runs OpenSTA on the routed netlist with the SPEF.
+tests/test_block_function.py simulates the routed netlist in Icarus against the
+model of src/leakmux/lfsr.py: the seeds of tests/cases/prbs7_seeds.txt and all
+127 non-zero seeds bit for bit, the period, every mode, and high impedance while
+oe_b is 1.
+
+Note that the SPEF comes from the platform's only extraction model, which is
+used at ss too, and that the flow times with the platform's copy of the kit's
+Liberty.
