@@ -6,7 +6,7 @@ CONFIG := signoff/leakmux.toml
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: venv library views extract liberty verilog synth block test saff-bench clean
+.PHONY: venv library views extract liberty verilog synth block extract-block test saff-bench clean
 
 venv: $(VENV)/.installed
 
@@ -61,6 +61,12 @@ block: build/block/prbs7_synth.v
 		WORK_HOME=$(abspath $(BLOCK_FLOW)) finish
 	for kind in odb gds v spef; do cp $(BLOCK_RESULTS)/6_final.$$kind build/block/; done
 	PYTHONPATH=src $(VENV)/bin/python -m leakmux.block build/block/6_final.v
+	klayout -b -r block/prbs7/label_nets.py -rd gds=build/block/6_final.gds -rd nets="q1 q2 q3 q4 q5 q6 q7"
+
+# Extract the routed block flat, with capacitance, into build/block/prbs7_extracted.spice.
+extract-block:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		block/prbs7/extract.tcl </dev/null
 
 # Copy the LEF and Liberty just built over the committed views, after a layout or circuit change,
 # and write the Verilog specify blocks from that Liberty.
