@@ -28,12 +28,12 @@ The table below is the project's own record of those findings. Each row names th
      - The stock synthesis step of the flow stops on the shared outputs, because its final ``check -assert`` refuses two three-state drivers on out_p.
      - high
      - The block has its own Yosys script, and its netlist enters the flow through SYNTH_NETLIST_FILES. The script fails on any other net with more than one driver, and the lm\_ cells are dont_touch.
-     - Block flow in CI and the block netlist test, in which a netlist with an ordinary cell on out_p must fail. Not built yet; on signoff/pending.
+     - block/prbs7/synth.tcl fails on any other net with two drivers and on a driver of out_p or out_n that is no three-state lm_ output; tests/test_block.py runs it on the RTL and on four bad RTLs, and checks the synthesised and the routed netlist with src/leakmux/block.py, where a netlist with an ordinary cell on out_p fails. The block flow runs in CI (make block). Each output has one lm_einvn_1 until the X2 drivers exist, a listed miss on signoff/pending.
    * - 4
      - The output path (register, lm_mux4_1, polarity logic, lm_ebufn into 50 fF) takes 1.27 to 1.40 ns at ss, longer than the 1 ns clock, and the ss corner was not timed before the ngspice runs.
      - high
      - A retiming lm_saff_1 is placed before the output drivers. Each corner has a locked clock (1.0 ns at tt, 1.6 ns at ss), an OpenSTA bench times the routed block with parasitics, and lm_saff_1 has a budget of 0.3 ns for clock-to-Q plus setup at ss.
-     - The block_timing bench (setup and hold slack not negative at each corner) and the prbs7 bench at both corners. Not built yet; on signoff/pending.
+     - The block_timing bench (worst setup and hold slack not negative at tt and ss, on the routed netlist with OpenROAD's SPEF) and the prbs7 bench at both corners, both in the sign-off. The flip-flop's budget of 0.3 ns is missed (0.407 ns at ss in the built Liberty), a row on signoff/pending; the block still meets its clocks.
    * - 5
      - A floating disabled output picks the wrong worst state at 125 C. sg13g2_einvn_2 with TE_B = 1 and A = 0 draws 1.40 nA with Z held low and 0.32 nA with Z floating.
      - medium
@@ -43,7 +43,7 @@ The table below is the project's own record of those findings. Each row names th
      - Flip-flop states are undefined. An unforced operating point of the output latch settles near 0.6 V and draws 26 uA, a toggle flop starts at X in Icarus, and a current read 40 ns after a transient is 2 to 7 times the settled value.
      - medium
      - The pattern flop is cleared by load through an lm_mux2. Leakage states are set by a transient and then solved as an operating point with .nodeset, and the run fails unless Q and QN sit at the intended rails.
-     - tests/test_leakage.py (an unforced operating point of lm_saff_1 is refused; one state at ss agrees with a 3 us transient within 5 %). The Icarus mode 2 phase test is part of the PRBS7 block, not built yet; on signoff/pending.
+     - tests/test_leakage.py (an unforced operating point of lm_saff_1 is refused; one state at ss agrees with a 3 us transient within 5 %). tests/test_block_function.py (the 1010 phase after loads following odd and even clock counts, on the routed netlist).
    * - 7
      - A longer PMOS raises leakage at ss. At 125 C about 100 pA per um flows to the NWell at any length, so L = 0.18 um costs 17 % more at equal drive.
      - medium
@@ -63,7 +63,7 @@ The table below is the project's own record of those findings. Each row names th
      - The block ngspice runs overrun. A 474-transistor stand-in costs 4.2 CPU-s per simulated ns at a 5 ps step, so every seed over 137 clocks at two corners does not fit in 8 minutes.
      - high
      - tests/cases holds three seeds, each run in parallel at a 50 ps maximum step, which is compared once with a 5 ps run. Icarus covers all 127 seeds.
-     - The CPU time that the prbs7 bench prints, and the 5 ps comparison run. Not built yet; on signoff/pending.
+     - The CPU time that the prbs7 bench prints (three seeds: about 243 CPU-s at tt and 322 CPU-s at ss, pruned of decap devices and with KLU), and benches/prbs7/step_compare.py, whose 5 ps run on seed 0000001 gave the same bits as the 50 ps run at both corners (largest crossing shift 13.4 ps at tt, 9.5 ps at ss; doc/prbs7.rst).
    * - 11
      - Verilog delays taken from the tt tables fall below the range of the ss tables (sg13g2_mux2_1 A0 to X rise is 78 ps at tt, and the ss minimum is 121 ps), which the liberty check refuses.
      - medium
@@ -73,7 +73,7 @@ The table below is the project's own record of those findings. Each row names th
      - The platform's make_tracks.tcl places Metal2 on a 0.42 um pitch, so pins and Metal2 drawn at x = 0.48 k miss the router's tracks in six of seven placements.
      - medium
      - The block has its own track script (Metal2 at x = 0.48 k, Metal1 at y = 0.42 k). Cells hold no Metal2, and each pin has a Via1 landing on two Metal2 tracks.
-     - tests/test_generator.py (every pin bar holds two Via1 landings on Metal2 tracks). Block routing with zero violations in the ``signoff`` routed check is not built yet; on signoff/pending.
+     - tests/test_generator.py (every pin bar holds two Via1 landings on Metal2 tracks). The block's own track script (block/prbs7/tracks.tcl); the block routes with zero violations, and the ``signoff`` routed check passes its DRC and LVS.
    * - 13
      - ngspice exits 0 when a measure fails. Three of four measures failed at the largest slew and load of sg13g2_mux2_1 in a 5 ns window.
      - medium
@@ -84,9 +84,9 @@ Cases from a second review
 --------------------------
 
 A second review read the plan and the specification and simulated nothing. Both
-cases hold for the plan. The leakage bench of case 1 is built; the block of
-case 2 is not yet, so its rule is recorded where the block will be built and the
-case stands on signoff/pending.
+cases hold for the plan. The leakage bench of case 1 is built. The block of
+case 2 is built with the cells that exist, and the part that needs the X2
+drivers stands on signoff/pending.
 
 .. list-table:: Cases from a second review
    :header-rows: 1
@@ -103,7 +103,7 @@ case stands on signoff/pending.
    * - 2
      - No block check covers the out_n data, strong = 1, or modes 1 and 3. The planned block checks could pass with the X2 driver of out_n fed inverted data.
      - Icarus runs all four modes with strong at 0 and at 1, compares out_p and out_n with the model, and checks the enable pin of all four drivers. The level of mode 3 is stated.
-     - Not built yet. The rule is written into the block function row library:check:block_function of signoff/pending, which the block test must meet.
+     - tests/test_block_function.py runs the routed netlist in all four modes with strong at 0 and 1 and compares out_p and out_n with the model. The X2 drivers and their enable pins do not exist yet, so that part stays on signoff/pending (library:check:block_function).
 
 Review of the generator as built
 --------------------------------
