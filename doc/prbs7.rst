@@ -96,3 +96,20 @@ oe_b is 1.
 Note that the SPEF comes from the platform's only extraction model, which is
 used at ss too, and that the flow times with the platform's copy of the kit's
 Liberty.
+
+The prbs7 bench extracts the routed GDS with Magic (block/prbs7/extract.tcl,
+flat, with capacitance) after ``make block`` has labelled the register nets
+q1 to q7 in the top cell, and runs one ngspice process per seed of
+tests/cases/prbs7_seeds.txt at each corner: a load, then 137 clocks at the
+corner's clock with a 50 ps maximum step. It compares q1 to q7 after every edge
+and out_p before each rising edge, with its one-clock latency, with the model,
+and prints the period and the count of mismatched bits. Devices with every
+terminal on a rail (the kit's decap cells) and capacitors of zero are left out
+of the simulation, which changes no crossing time with ideal supplies.
+
+The 50 ps step was compared once with a 5 ps step on seed 0000001
+(``benches/prbs7/step_compare.py``, on the working tree that became commit
+f507452). Both steps gave no mismatched bit at either corner. The largest shift
+of a VDD/2 crossing was 13.4 ps at tt and 9.5 ps at ss, and the largest
+difference at a sample 10.8 mV and 3.7 mV. The 5 ps run cost 398 and 593 CPU-s
+against 85 and 106 CPU-s at 50 ps.
