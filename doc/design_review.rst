@@ -431,3 +431,38 @@ by a case that failed before the fix.
      - medium
      - The leakage current is the supply's mean over a quiet stretch before the measured edges: the start of the run, or the end of the flip-flop's long preset pulse.
      - tests/test_char.py (test_energy_holds_when_the_window_grows); the sign-off's arcs check of the flip-flop's energy at 0.3 pF.
+
+Review of the PRBS7 block
+-------------------------
+
+A helper with no part in the block read its RTL, scripts, flow configuration,
+benches and tests against the architecture, and ran OpenSTA, Yosys, Icarus and
+scripts of its own on the routed block. It ran no ngspice block run, no flow
+run and no sign-off run, and did not check antennas, density or the cells'
+Liberty beyond a comparison with stored waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The timing bench could not fail on a clock pulse width violation: with lm_saff_1's low-pulse table raised to 0.53 to 1.04 ns in the tt Liberty, it still printed the same setup and hold slacks, while OpenSTA reported all nine flip-flops violated (0.556 ns required, 0.497 ns actual).
+     - medium
+     - The bench fails on any pulse width, slew or capacitance violator that OpenSTA reports, and prints the least pulse width slack.
+     - tests/test_block_timing.py (a low pulse of 0.6 ns against the 0.5 ns low phase fails; the real tables pass).
+   * - 20
+     - The hold slack comes from the SDC's earliest input arrival of 0.2 of the period: it reads 0.080, 0.120 and 0.160 ns at clocks of 1.0, 1.2 and 1.4 ns, and with no input delay it is -0.120 ns at tt and -0.206 ns at ss.
+     - low
+     - Not changed in the SDC. doc/prbs7.rst states the hold that the inputs need (0.12 ns at tt, 0.21 ns at ss), which a flip-flop of the library on the same clock meets.
+     - doc/prbs7.rst.
+   * - 21
+     - The prbs7 bench did not read out_n: a waveform with out_n stuck at 0.6 V, or equal to out_p, gave no mismatch.
+     - low
+     - out_n is compared with the complement of the model at the same samples.
+     - tests/test_prbs7_bench.py (test_judge_reads_out_n).
+

@@ -69,7 +69,18 @@ ss      1.6             1.08 V, 125 C, lm_ ss Liberty and the kit's slow
 ======  ==============  =====================================================
 
 The outputs carry 50 fF in the SDC, and inputs and outputs have 20 % of the
-period as external delay.
+period as external delay, for the earliest arrival as for the latest. The hold
+slack of the block counts on that earliest arrival, so the driver of load, seed,
+mode and oe_b must hold them after the clk edge at the port: with no input
+delay the worst hold slack is -0.120 ns at tt and -0.206 ns at ss (at the D pins
+of the retiming flop and the register), so 0.12 ns at tt and 0.21 ns at ss are
+needed. A flip-flop of the library on the same clock meets this with its
+clock-to-Q alone.
+
+The timing bench also fails on any clock pulse width, slew or capacitance
+violation, and prints the least pulse width slack. The narrowest margin is the
+low phase of the clock at lm_saff_1, which precharges the sense stage: 0.436 ns
+is needed against 0.497 ns at tt, and 0.695 ns against 0.796 ns at ss.
 
 Build
 -----

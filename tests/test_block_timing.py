@@ -197,3 +197,28 @@ def test_netlist_without_subcircuit_fails(tmp_path, text):
 @pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PRBS_CLOCK_NS", "PDK_ROOT"])
 def test_setting_not_given_fails(tmp_path, name):
     refused(bench(project(tmp_path), **{name: None}), f"{name} is not set")
+
+
+# clock pulse width: a low pulse longer than half the period must fail, though setup and hold pass
+def test_pulse_width_violation_fails(tmp_path):
+    folder = project(tmp_path)
+    (folder / "lib").unlink()
+    (folder / "lib").mkdir()
+    for path in (ROOT / "lib").glob("*.lib"):
+        text = path.read_text()
+        if "tt_1p20V_25C" in path.name:
+            # the low-pulse table of lm_saff_1 raised past the 0.5 ns low phase of the 1.0 ns clock
+            cell = text.index("cell (lm_saff_1)")
+            group = text.index("timing_type : min_pulse_width;", cell)
+            start = text.index("fall_constraint", group)
+            values = text.index("values (", start)
+            end = text.index(");", values)
+            text = text[:values] + 'values ("0.6, 0.6, 0.6");' + text[end + 2:]
+        (folder / "lib" / path.name).write_text(text)
+    refused(bench(folder), "violators", "(low)")
+
+
+def test_pulse_width_within_the_low_phase_passes(tmp_path):
+    done = bench(project(tmp_path))
+    figures(done)
+    assert re.search(r"^block_timing: least pulse width slack: \S+/CLK \((low|high)\)", done.stdout, re.M)

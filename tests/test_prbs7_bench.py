@@ -346,7 +346,19 @@ def model_waves(seed, clocks, latency=1, flip=None):
 def test_judge_passes_the_model_itself():
     found, register_bits, output_bits, period = bench.judge(model_waves(0b1111111, 137), 0b1111111, SETTING)
     assert found == [] and period == 127
-    assert register_bits == 7 * 138 and output_bits == 137
+    assert register_bits == 7 * 138 and output_bits == 2 * 137
+
+
+def test_judge_reads_out_n():
+    stuck = model_waves(0b1010101, 137)
+    stuck.columns["out_n"] = [0.0] + [0.5 * VDD] * (len(stuck.times) - 1)
+    found, _, _, _ = bench.judge(stuck, 0b1010101, SETTING)
+    assert len(found) == 137 and {name for _, name, _, _ in found} == {"out_n"}
+
+    same = model_waves(0b1010101, 137)
+    same.columns["out_n"] = list(same.columns["out_p"])
+    found, _, _, _ = bench.judge(same, 0b1010101, SETTING)
+    assert len(found) == 137 and {name for _, name, _, _ in found} == {"out_n"}
 
 
 def test_judge_counts_one_flipped_register_bit():
@@ -357,7 +369,7 @@ def test_judge_counts_one_flipped_register_bit():
 
 def test_judge_refuses_out_p_without_its_latency():
     found, _, _, _ = bench.judge(model_waves(0b1010101, 137, latency=0), 0b1010101, SETTING)
-    assert found and all(net == "out_p" for _, net, _, _ in found)
+    assert found and {net for _, net, _, _ in found} == {"out_p", "out_n"}
 
 
 def test_judge_refuses_a_clock_high_at_a_sample():

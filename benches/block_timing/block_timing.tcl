@@ -186,6 +186,21 @@ proc main {} {
     puts "block_timing: clock period $period ns, propagated"
     set setup [slack max]
     set hold [slack min]
+
+    # Fail on a clock pulse, slew or capacitance violator, which the two slacks do not show
+    set violators [captured {report_check_types -min_pulse_width -max_slew -max_capacitance -violators}]
+    if {[string trim $violators] ne ""} {
+        fail "violators: [join [lmap line [split [string trim $violators] "\n"] {string trim $line}] {; }]"
+    }
+    set pulse [captured {report_check_types -min_pulse_width -digits 4}]
+    if {![regexp {\(low\)|\(high\)} $pulse]} {
+        fail "report_check_types gives no clock pulse width: [string trim $pulse]"
+    }
+    foreach line [split [string trim $pulse] "\n"] {
+        if {[regexp {\((low|high)\)} $line]} {
+            puts "block_timing: least pulse width slack: [string trim $line]"
+        }
+    }
     puts [format "setup_slack_ns = %.4f" $setup]
     puts [format "hold_slack_ns = %.4f" $hold]
 }

@@ -439,7 +439,7 @@ class SeedResult:
 
 
 def judge(waves, seed, setting, clocks=CLOCKS):
-    """Register after every edge and out_p after every edge but the load edge, against the model"""
+    """Register after every edge, and out_p and out_n after every edge but the load edge, against the model"""
     period, vdd = setting.period, setting.vdd
     states = lfsr.states(seed, clocks + 1)
     out_model = lfsr.prbs_bits(seed, clocks)
@@ -461,13 +461,17 @@ def judge(waves, seed, setting, clocks=CLOCKS):
         for edge in mismatches([level(value, vdd) for value in volts], expected):
             found.append((edge, name, volts[edge], expected[edge]))
 
-    # out_p after edge n, one clock behind the register
+    # out_p after edge n, one clock behind the register, and out_n its complement
     volts = [sample(waves, "out_p", sample_time(edge + 1, period)) for edge in range(1, clocks + 1)]
     levels = [level(value, vdd) for value in volts]
     for index in mismatches(levels, out_model):
         found.append((index + 1, "out_p", volts[index], out_model[index]))
+    complement = [1 - bit for bit in out_model]
+    volts_n = [sample(waves, "out_n", sample_time(edge + 1, period)) for edge in range(1, clocks + 1)]
+    for index in mismatches([level(value, vdd) for value in volts_n], complement):
+        found.append((index + 1, "out_n", volts_n[index], complement[index]))
     found.sort()
-    return found, register_bits, len(out_model), repeat_length(levels)
+    return found, register_bits, 2 * len(out_model), repeat_length(levels)
 
 
 # runs
@@ -493,7 +497,7 @@ def run_seed(setting, seed, netlist, connections_text, folder, clocks=CLOCKS, ma
 def report_seed(result, shown=5):
     bits = format(result.seed, f"0{lfsr.WIDTH}b")
     repeat = f"out_p repeats after {result.period} clocks" if result.period else "out_p does not repeat"
-    print(f"seed {bits}: {result.register_bits} register and {result.output_bits} out_p bits, "
+    print(f"seed {bits}: {result.register_bits} register and {result.output_bits} out_p and out_n bits, "
           f"{len(result.mismatched)} mismatched, {repeat}, ngspice CPU time {result.cpu:.1f} s")
     for clock, net, volts, bit in result.mismatched[:shown]:
         print(f"  after edge {clock}: {net} at {volts:.3f} V, model {bit}")
