@@ -124,3 +124,29 @@ f507452). Both steps gave no mismatched bit at either corner. The largest shift
 of a VDD/2 crossing was 13.4 ps at tt and 9.5 ps at ss, and the largest
 difference at a sample 10.8 mV and 3.7 mV. The 5 ps run cost 398 and 593 CPU-s
 against 85 and 106 CPU-s at 50 ps.
+
+Figures
+-------
+
+These figures come from the CI run of commit 17a6d8d (``.ci/run`` on a clean
+clone, eight cores), which built the block with ``make block`` and ran the whole
+sign-off.
+
+=====================================  ==============  ==============
+figure                                 tt (1.0 ns)     ss (1.6 ns)
+=====================================  ==============  ==============
+worst setup slack                      0.185 ns        0.288 ns
+worst hold slack                       0.080 ns        0.114 ns
+least clock pulse width slack (low)    0.062 ns        0.101 ns
+prbs7 bench: period of out_p           127 clocks      127 clocks
+prbs7 bench: mismatched bits           0               0
+prbs7 bench: CPU time, three seeds     253 s           325 s
+=====================================  ==============  ==============
+
+The routed netlist holds 40 cells: 9 lm_saff_1, 11 lm_mux2_1, 1 lm_xor2_1,
+2 lm_einvn_1, 15 kit buffers (input and clock buffers) and the two ties, with
+fill and decap cells beside them. Their area is 1,036 um2, 56 % of the
+44.16 um by 41.58 um core, in a die of 84.48 um by 86.94 um. The flow took 59 s
+(``make block``, OpenROAD on two threads), and the routed check passed its DRC
+and LVS. Each seed of the prbs7 bench checked 966 register bits and 274 output
+bits.
