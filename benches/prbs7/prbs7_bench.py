@@ -79,7 +79,7 @@ def locked_corner(name, limits=LIMITS):
 
 
 def setting(corner, environment):
-    """The corner as signoff gives it, or from the locked limits when run by hand"""
+    """The corner as signoff gives it, or from the locked limits when run from a shell"""
     vdd, temp, period = locked_corner(corner)
     given = {"SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp, "SIGNOFF_PRBS_CLOCK_NS": period}
     for key, locked in given.items():
