@@ -73,21 +73,25 @@ Flip-flop
 
 Clock to Q and clock to QN are taken from one run that stores 1 and then 0,
 with the tested output loaded and the other left open, as the sign-off measures
-them. Note that the two outputs share the output latch, so a load on QN slows Q:
-with QN as heavily loaded as Q, clock to Q falling at 0.3 pF is 10.9 % slower at
-ss, 3 to 4 % at 64.8 fF and about 1 % at 8 fF. The clock pulse before
-each measured edge lasts until the output has settled: with a shorter one the
-output latch, held only by its keepers, can lose a heavily loaded output that
-is still moving (seen at ss with 0.3 pF on QN).
+them. The outputs are driven by inverters from a latch that carries no external
+load, so a load on one output barely changes the other's delay. The clock pulse
+before each measured edge lasts until the output has settled, because the
+leakage current is read over the quiet end of that pulse.
 
 Setup and hold are 3 by 3 tables over the D and CLK slews (0.0186, 0.0966 and
 0.6408 ns). A point passes when the edge stores the intended level and its
 clock-to-Q delay is at most 10 % over the delay with D far from the edge. Each
 point is found by 8 halvings between a passing and a failing offset; the first
-point is bracketed around zero and each later one around its neighbour. The
-minimum high and low pulse widths of CLK are found the same way at each CLK
-slew, once for storing 1 and once for storing 0, and the larger counts. A pulse shorter than its ramps is cut to a triangle at the crossing of
-its two ramps.
+point is bracketed around zero and each later one around its neighbour.
+
+The minimum high and low pulse widths of CLK are found the same way at each CLK
+slew, once for storing 1 and once for storing 0, and the larger counts. A pulse
+passes when the flop stores and the delays of both Q and QN are within 5 % of
+their delays after a long pulse, the accuracy that the delay tables are held
+to. A pulse shorter than its ramps is cut to a triangle at the crossing of its
+two ramps. Q and QN each carry 6.5 fF in the setup, hold and pulse-width runs.
+The pulse bench of doc/saff.rst checks the least high pulses with 0.3 pF on the
+outputs.
 
 The 10 % pushout gives a positive setup of about 0.09 to 0.15 ns at the
 second index point, where the schematic bench's pass or fail criterion gave a

@@ -33,7 +33,7 @@ The table below is the project's own record of those findings. Each row names th
      - The output path (register, lm_mux4_1, polarity logic, lm_ebufn into 50 fF) takes 1.27 to 1.40 ns at ss, longer than the 1 ns clock, and the ss corner was not timed before the ngspice runs.
      - high
      - A retiming lm_saff_1 is placed before the output drivers. Each corner has a locked clock (1.0 ns at tt, 1.6 ns at ss), an OpenSTA bench times the routed block with parasitics, and lm_saff_1 has a budget of 0.3 ns for clock-to-Q plus setup at ss.
-     - The block_timing bench (worst setup and hold slack not negative at tt and ss, on the routed netlist with OpenROAD's SPEF) and the prbs7 bench at both corners, both in the sign-off. The flip-flop's budget of 0.3 ns is missed (0.407 ns at ss in the built Liberty), a row on signoff/pending; the block still meets its clocks.
+     - The block_timing bench (worst setup and hold slack not negative at tt and ss, on the routed netlist with OpenROAD's SPEF) and the prbs7 bench at both corners, both in the sign-off. The flip-flop's budget of 0.3 ns is missed (0.557 ns at ss in the built Liberty), a row on signoff/pending; the block still meets its clocks.
    * - 5
      - A floating disabled output picks the wrong worst state at 125 C. sg13g2_einvn_2 with TE_B = 1 and A = 0 draws 1.40 nA with Z held low and 0.32 nA with Z floating.
      - medium
@@ -466,3 +466,38 @@ Liberty beyond a comparison with stored waveforms.
      - out_n is compared with the complement of the model at the same samples.
      - tests/test_prbs7_bench.py (test_judge_reads_out_n).
 
+
+Review of the flip-flop repair
+------------------------------
+
+lm_saff_1 was rebuilt with a latch on inner nodes and output inverters. Two
+helpers, each with no part in the circuit under review, simulated its schematic
+at tt and ss with the kit's models, the schematic bench, the pulse bench and
+decks of their own: the first the symmetric latch on inner nodes, the second
+the NAND latch that was built. Neither simulated the extracted layout. Row 22 is
+the fault that the repair mends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - lm_saff_1 lost its new state in 35 of 36 cases at the Liberty's least high pulse with 0.3 pF on Q, QN or both, at tt and ss, because its output drivers conducted only while CLK was high.
+     - high
+     - The sense stage sets a NAND latch on inner nodes, and inverters drive Q and QN from it.
+     - The saff_pulse bench (rows saff_pulse_stored, saff_pulse_delay, saff_pulse_transition); tests/test_pulse.py runs the old schematic, which loses the state, and the new one, which keeps it.
+   * - 23
+     - At the least high pulse found with Q alone within 10 % at 6.5 fF, the outputs ran up to 5.7 % (79 ps) late at 0.3 pF and up to 10 % late at 6.5 fF on the symmetric latch at ss, against tables held to 5 %.
+     - medium
+     - A high or low pulse passes only when both Q and QN are within 5 % of their delays after a long pulse.
+     - tests/test_char.py (each output just inside and just past 5 %); the pulse bench's delay_error_pct against a 3 ns pulse at 0.3 pF.
+   * - 24
+     - With that rule at 6.5 fF alone, the NAND latch's Q fell 13 to 15 % late at 23.4 and 64.8 fF at ss (slew 0.0186 ns), because reset_bar precharges before q_latch has fallen and qn_latch stalls near 1.0 V.
+     - medium
+     - A high pulse is judged on three instances in one run, with 6.5 fF on both outputs and 23.4 fF and 64.8 fF on them in both orders.
+     - The pulse bench runs every load of the delay index on both outputs (largest delay difference 4.6 % at tt and ss on the built cell).

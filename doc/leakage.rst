@@ -72,9 +72,9 @@ in (D at that value, CLK rising at 1 ns and, for a state with CLK low, falling a
 CLK and D at the state's levels, which gives the leakage. The run fails unless
 Q and QN are within 10 % of the rails and equal the stored value. sg13g2_dfrbp_1
 is set the same way with RESET_B held at VDD. An operating point without the
-node sets is not a state. On the extracted lm_saff_1 it leaves both Q and QN
-near VSS while CLK is high, drawing 35 uA at ss, and while CLK is low it follows
-D whatever was stored.
+node sets is not a state. On the extracted lm_saff_1 with CLK and D low at ss it
+leaves q_latch at 0.48 V, between the rails, and both Q and QN at 1.04 V, and
+draws 12.6 uA.
 
 Every ngspice run has its own folder under ``$SIGNOFF_DIR`` and one thread, and
 the runs are spread over the cores. The bench prints a table of every state of
@@ -103,8 +103,8 @@ tests/test_leakage.py covers the bench:
   sg13g2_einvn_2, the worst state at ss must be A = 0, TE_B = 1 with Z held at
   VSS (1401.8 pA), and at tt the enabled state A = 1 (216.7 pA).
 * An operating point of lm_saff_1 without node sets must be refused. The state
-  CLK = 0, D = 1, stored 0 at ss (1643.4 pA) is compared with a 3 us transient
-  of the same state, whose power is averaged over its last 0.5 us (1660.7 pA).
+  CLK = 0, D = 1, stored 0 at ss (1519.4 pA) is compared with a 3 us transient
+  of the same state, whose power is averaged over its last 0.5 us (1536.1 pA).
   That transient uses Gear integration, because the trapezoidal rule rings by
   hundreds of nanoamperes on microsecond steps.
 * Every state of lm_xor2_1 at tt is compared with the sum of its devices, each
@@ -129,9 +129,9 @@ Results
 -------
 
 The figures below were printed by ``signoff sim signoff/leakmux.toml leakage
---corner tt`` and ``--corner ss`` on commit d584213, with the extracted netlists
-and the Liberty (build/lib) that ``make library`` and ``make liberty`` built
-from that commit. Leakage is in pA and the slope, the inverse of the drive, in
+--corner tt`` and ``--corner ss`` on the work tree on top of fb71597, with the
+extracted netlists and the Liberty (build/lib) that ``make library`` and ``make
+liberty`` built from it. Leakage is in pA and the slope, the inverse of the drive, in
 ns/pF (between the two largest loads at the second input slew).
 
 ==========  ======  ==============  =======  ======  =====  ===============  =============  =======  ======  =====  =====
@@ -143,14 +143,13 @@ lm_einvn_1  tt      A TE_B 1 0      161.6    125.8   2.868  sg13g2_einvn_2   1 0
 lm_einvn_1  ss      A TE_B 1 0      1218.4   778.4   4.514  sg13g2_einvn_2   0 1, Z at VSS  1401.8   843.8   4.530  0.866
 lm_xor2_1   tt      A B 1 1         131.6    112.5   2.751  sg13g2_xor2_1    1 1            152.2    139.1   5.788  0.411
 lm_xor2_1   ss      A B 1 1         864.9    729.6   4.313  sg13g2_xor2_1    1 1            1143.6   788.0   9.067  0.360
-lm_saff_1   tt      CLK D Q 1 1 0   327.2    266.2   2.433  sg13g2_dfrbp_1   0 0 1          493.6    454.7   2.776  0.581
-lm_saff_1   ss      CLK D Q 0 1 0   1643.4   1488.6  3.825  sg13g2_dfrbp_1   0 0 1          2904.8   2576.5  4.335  0.499
+lm_saff_1   tt      CLK D Q 1 1 0   366.9    310.1   2.757  sg13g2_dfrbp_1   0 0 1          493.6    454.7   2.776  0.738
+lm_saff_1   ss      CLK D Q 1 1 0   1625.2   1474.7  4.313  sg13g2_dfrbp_1   0 0 1          2904.8   2576.5  4.335  0.557
 ==========  ======  ==============  =======  ======  =====  ===============  =============  =======  ======  =====  =====
 
-Note that lm_saff_1 is 11.7 % stronger than sg13g2_inv_1 at tt (2.43 against
-2.76 ns/pF), past the 10 % that the drive requires (signoff/pending), so the
-drive scaling lowers its kit figure by that much; its plain worst-state ratio is
-0.66 at tt and 0.57 at ss.
+The drive of lm_saff_1 is within 0.7 % of sg13g2_dfrbp_1's at both corners, so
+the scaling barely moves its kit figure, and its plain worst-state ratio is 0.74
+at tt and 0.56 at ss.
 
 The states of sg13g2_dfrbp_1 are CLK, D and the stored Q, with RESET_B at VDD.
 Each of the four cells is below its neighbour at both corners (cells_below_kit =

@@ -79,8 +79,8 @@ clock-to-Q alone.
 
 The timing bench also fails on any clock pulse width, slew or capacitance
 violation, and prints the least pulse width slack. The narrowest margin is the
-low phase of the clock at lm_saff_1, which precharges the sense stage: 0.436 ns
-is needed against 0.497 ns at tt, and 0.695 ns against 0.796 ns at ss.
+low phase of the clock at lm_saff_1, which precharges the sense stage: 0.357 ns
+is needed against 0.498 ns at tt, and 0.571 ns against 0.797 ns at ss.
 
 Build
 -----
@@ -128,25 +128,24 @@ against 85 and 106 CPU-s at 50 ps.
 Figures
 -------
 
-These figures come from the CI run of commit 17a6d8d (``.ci/run`` on a clean
-clone, eight cores), which built the block with ``make block`` and ran the whole
-sign-off.
+These figures come from ``make block`` and the whole ``signoff run`` on the work
+tree on top of fb71597 (eight cores), with the lm_saff_1 of its NAND latch and
+output inverters.
 
 =====================================  ==============  ==============
 figure                                 tt (1.0 ns)     ss (1.6 ns)
 =====================================  ==============  ==============
-worst setup slack                      0.185 ns        0.288 ns
-worst hold slack                       0.080 ns        0.114 ns
-least clock pulse width slack (low)    0.062 ns        0.101 ns
+worst setup slack                      0.121 ns        0.178 ns
+worst hold slack                       0.079 ns        0.133 ns
+least clock pulse width slack (low)    0.141 ns        0.226 ns
 prbs7 bench: period of out_p           127 clocks      127 clocks
 prbs7 bench: mismatched bits           0               0
-prbs7 bench: CPU time, three seeds     253 s           325 s
+prbs7 bench: CPU time, three seeds     290 s           393 s
 =====================================  ==============  ==============
 
 The routed netlist holds 40 cells: 9 lm_saff_1, 11 lm_mux2_1, 1 lm_xor2_1,
 2 lm_einvn_1, 15 kit buffers (input and clock buffers) and the two ties, with
-fill and decap cells beside them. Their area is 1,036 um2, 56 % of the
-44.16 um by 41.58 um core, in a die of 84.48 um by 86.94 um. The flow took 59 s
-(``make block``, OpenROAD on two threads), and the routed check passed its DRC
-and LVS. Each seed of the prbs7 bench checked 966 register bits and 274 output
+fill and decap cells beside them. Their area is 954 um2, 52 % of the
+44.16 um by 41.58 um core, in a die of 84.48 um by 86.94 um, and the routed
+check passed its DRC and LVS. Each seed of the prbs7 bench checked 966 register bits and 274 output
 bits.

@@ -2,23 +2,24 @@ lm_saff_1 sense-amplifier flip-flop
 ===================================
 
 lm_saff_1 stores D on the rising edge of CLK and drives Q and QN, each with the
-drive of sg13g2_inv_1. It follows the improved sense-amplifier flip-flop of
-Nikolic, Oklobdzija, Stojanovic, Jia, Chiu and Leung ("Improved
-sense-amplifier-based flip-flop: design and measurements", IEEE JSSC 35(6),
-2000). The schematic is ``cells/lm_saff_1.cdl`` and the behavioural model is
+drive of sg13g2_inv_1. Its sense stage, with the always-on bridge device that
+keeps it static, follows the improved sense-amplifier flip-flop of Nikolic,
+Oklobdzija, Stojanovic, Jia, Chiu and Leung ("Improved sense-amplifier-based
+flip-flop: design and measurements", IEEE JSSC 35(6), 2000). The sense stage
+sets a NAND latch on inner nodes, and an inverter drives each output from it.
+The schematic is ``cells/lm_saff_1.cdl`` and the behavioural model is
 ``verilog/lm_saff_1.v``. The layout is generated from the stick diagram in
-``cells/lm_saff_1.py``: 17.76 um (37 sites, 67.13 um2) against 13.92 um (29 sites)
-for sg13g2_dfrbp_1, and it passes the drawn checks of ``signoff run``. The
-figures below are from the schematic.
+``cells/lm_saff_1.py``: 15.36 um (32 sites, 58.06 um2) against 13.92 um (29 sites) for
+sg13g2_dfrbp_1, and it passes the drawn checks of ``signoff run``.
 
 Operation
 ---------
 
-The cell has a sense stage and an output latch. While CLK is low, two PMOS
-devices precharge the nodes set_bar and reset_bar to VDD, so the output latch
-sees neither a set nor a reset and holds Q and QN through its keepers. An
-inverter inside the cell makes d_bar from D, and D and d_bar drive the two input
-NMOS devices under a cross-coupled inverter pair on set_bar and reset_bar.
+The cell has a sense stage, a latch and two output inverters. While CLK is low,
+two PMOS devices precharge the nodes set_bar and reset_bar to VDD, so the latch
+sees neither a set nor a reset and holds q_latch and qn_latch. An inverter
+inside the cell makes d_bar from D, and D and d_bar drive the two input NMOS
+devices under a cross-coupled inverter pair on set_bar and reset_bar.
 
 When CLK rises, the clocked foot device turns on and the side whose input is
 high pulls its node down, so D = 1 pulls set_bar low and D = 0 pulls reset_bar
@@ -28,11 +29,18 @@ CLK is still high, the low node keeps a path to VSS through the bridge and the
 other input device, so the sense stage stays static and holds its decision for
 as long as CLK is high.
 
-The output latch is Nikolic's symmetric one. Q is pulled up by a PMOS on set_bar
-and pulled down by an NMOS on reset, the inverse of reset_bar. QN mirrors it,
-with a PMOS on reset_bar and an NMOS on set. Each output has a keeper from the
-other output, and each keeper path has a series device that cuts it while the
-output is being driven, so no driver fights a keeper.
+The latch is a pair of cross-coupled NAND gates, q_latch = NAND(set_bar,
+qn_latch) and qn_latch = NAND(reset_bar, q_latch). A low set_bar pulls q_latch
+up, which turns on the stacked pull-down of qn_latch, and a low reset_bar does
+the same the other way round. Q is driven by an inverter from qn_latch and QN by
+one from q_latch, at the sizes of sg13g2_inv_1.
+
+No external load hangs on the latch, so it settles within the clock pulse at
+any output load, and each output edge is driven to the end by its inverter
+whether CLK is still high or not. Q and QN therefore switch at the rate of the
+Liberty's tables even when CLK falls while a loaded output is still moving. The
+price is an extra stage: the output that follows qn_latch (Q on a rising D, QN on
+a falling D) switches three stages after the sense stage, the other two.
 
 The internal nodes between the cross-coupled NMOS, the input devices and the
 foot float while CLK is low and slowly charge towards VDD. The first edge after
@@ -72,32 +80,34 @@ MN3     input device, gate D                                       0.60    1
 MN4     input device, gate d_bar                                   0.60    1
 MN5     bridge between the input drains, gate VDD                  0.30    1
 MN6     clocked foot, gate CLK                                     1.20    2
-MN7     set inverter, pull-down                                    0.30    1
-MP5     set inverter, pull-up                                      0.65    1
-MN8     reset inverter, pull-down                                  0.30    1
-MP6     reset inverter, pull-up                                    0.65    1
-MP7     Q pull-up, gate set_bar                                    1.12    1
-MN9     Q pull-down, gate reset                                    0.85    1
-MP8     Q keeper pull-up, gate QN                                  0.30    1
-MP9     cuts the Q keeper pull-up while reset is high              0.30    1
-MN10    cuts the Q keeper pull-down while set_bar is low           0.30    1
-MN11    Q keeper pull-down, gate QN                                0.30    1
-MP10    QN pull-up, gate reset_bar                                 1.12    1
-MN12    QN pull-down, gate set                                     0.85    1
-MP11    QN keeper pull-up, gate Q                                  0.30    1
-MP12    cuts the QN keeper pull-up while set is high               0.30    1
-MN13    cuts the QN keeper pull-down while reset_bar is low        0.30    1
-MN14    QN keeper pull-down, gate Q                                0.30    1
+MP7     q_latch pull-up, gate set_bar                              0.85    1
+MP8     q_latch hold pull-up, gate qn_latch                        0.30    1
+MN7     q_latch stacked pull-down, gate set_bar                    0.85    1
+MN8     q_latch stacked pull-down, gate qn_latch                   0.85    1
+MP9     qn_latch pull-up, gate reset_bar                           0.85    1
+MP10    qn_latch hold pull-up, gate q_latch                        0.30    1
+MN9     qn_latch stacked pull-down, gate reset_bar                 0.85    1
+MN10    qn_latch stacked pull-down, gate q_latch                   0.85    1
+MP11    Q inverter, pull-up, gate qn_latch                         1.12    1
+MN11    Q inverter, pull-down, gate qn_latch                       0.74    1
+MP12    QN inverter, pull-up, gate q_latch                         1.12    1
+MN12    QN inverter, pull-down, gate q_latch                       0.74    1
 ======  =========================================================  ======  ==
 
-The 28 devices are the fewest the topology allows. The output pull-ups have the
-PMOS width of sg13g2_inv_1, which sets the drive. The output pull-downs are
-0.85 um, wider than the 0.74 um of sg13g2_inv_1, because the falling output is
-the slower one (it waits for the set or reset inverter). The foot is the only
-device wider than one finger allows. Every keeper and every device that sees no
-timing-critical edge has the minimum width of 0.30 um, because the off devices
-of the set and reset inverters and of the D inverter are the largest leakage
-paths after the output stage.
+The output inverters have the sizes of sg13g2_inv_1, which sets the drive. The
+pull-up that a set or a reset turns on and the stacked pull-downs are 0.85 um,
+because each latch node carries one output inverter, and 0.60 um made the slower
+output 22 ps later at ss. The hold pull-ups, which only keep a high node high
+while CLK is low, and every device that sees no timing-critical edge have the
+minimum width of 0.30 um, because the off devices of the latch and of the D
+inverter are the largest leakage paths after the output stage. The foot is the
+only device wider than one finger allows.
+
+A latch of Nikolic's symmetric form on the inner nodes, with the same output
+inverters, is 0.10 ns faster at ss on the schematic (0.345 ns worst clock-to-Q,
+28 devices). It did not route within the budget of the generator call in about
+twenty stick orders, and the one routing found with four times the budget is 41
+sites wide and took 2,700 CPU-s.
 
 Schematic bench
 ---------------
@@ -109,9 +119,10 @@ The bench is ``benches/saff/saff_bench.py`` with the ngspice decks
 
 or ``python3 benches/saff/saff_bench.py`` with options. ``--corner ss`` runs one
 corner, ``--figures none`` runs the clock-to-Q only, ``--ramp 0.3294`` drives
-the pins with linear ramps of that 20-80 % slew, and ``--idle 1.5`` clocks a
-first edge and holds CLK low for 1.5 ns before each measured edge. The bench
-needs ``PDK_ROOT``, ngspice and Python 3.11 without extra packages.
+the pins with linear ramps of that 20-80 % slew, ``--idle 1.5`` clocks a first
+edge and holds CLK low for 1.5 ns before each measured edge, and ``--cell``
+takes another schematic. The bench needs ``PDK_ROOT``, ngspice and Python 3.11
+without extra packages.
 
 It simulates the CDL with the kit's models (``cornerMOSlv.lib`` sections mos_tt
 and mos_ss, and the PSP OSDI models that the kit's ``.spiceinit`` loads) at tt
@@ -121,7 +132,9 @@ kit's Liberty index, so the pins see the edges that a kit-sized driver gives
 into the cell's own input capacitance. Each output carries 8 fF. Every measured
 edge follows a DC start with CLK low, which is the long-stop case described
 above, and D changes 1.5 ns before the edge unless its time is being searched.
-Delays run from 50 % of CLK to 50 % of the output at the pins.
+The stored state of a DC start is set by initial conditions on q_latch,
+qn_latch, Q and QN. Delays run from 50 % of CLK to 50 % of the output at the
+pins.
 
 Setup and hold are each found by bisection over the D edge time, with 10
 halvings of a bracket checked at both ends first. A capture fails when Q or QN
@@ -148,66 +161,68 @@ thread, and a step fixed by count (10 ps in capture runs). At most four run at
 once. The bench reads every measure and fails on a missing, repeated,
 unreadable or non-finite one, and on a missing model file. It exits 2 when the
 ss budget, the tt drive or the standby comparison is missed. A full run of
-both corners makes 146 ngspice runs and takes about 115 CPU-s (33 s on 4
-processes).
+both corners makes 146 ngspice runs and takes about 120 CPU-s.
 
 Figures
 -------
 
-These figures come from ``make saff-bench`` on the uncommitted work tree on
-top of 29d9c41. The sg13g2_dfrbp_1 columns are read from the kit's Liberty of
-the corner (``typ_1p20V_25C`` and ``slow_1p08V_125C``) by the bench, at the pin
-slews of the same run (CLK 0.040 ns at tt and 0.043 ns at ss) and 8 fF. Times
-are in ns, currents in pA.
+These figures come from ``make saff-bench`` on the work tree on top of fb71597,
+with the schematic of this page. The sg13g2_dfrbp_1
+columns are read from the kit's Liberty of the corner (``typ_1p20V_25C`` and
+``slow_1p08V_125C``) by the bench, at the pin slews of the same run (CLK 0.040
+ns at tt and 0.043 ns at ss) and 8 fF. Times are in ns, currents in pA.
 
 ============================  =========  ==========  =========  ==========
 figure                        lm_saff_1  dfrbp_1     lm_saff_1  dfrbp_1
                               tt         tt Liberty  ss         ss Liberty
 ============================  =========  ==========  =========  ==========
-clock-to-Q, Q rising          0.164      0.219       0.260      0.336
-clock-to-Q, Q falling         0.179      0.199       0.285      0.310
-clock-to-Q, QN rising         0.166      0.171       0.263      0.265
-clock-to-Q, QN falling        0.177      0.185       0.282      0.284
-clock-to-Q, worst             0.179      0.219       0.285      0.336
-setup, D rising               -0.015     0.114       -0.022     0.192
-setup, D falling              -0.013     0.113       -0.020     0.181
-hold, D rising                0.060      -0.058      0.095      -0.096
-hold, D falling               0.124      -0.031      0.185      -0.045
-clock-to-Q plus setup         0.166      0.333       0.265      0.527
-rise slope of Q (ns/pF)       2.717      2.767       4.281      4.328
-standby, worst state          338        543         1646       2942
-standby, mean of 8 states     275        505         1492       2614
+clock-to-Q, Q rising          0.278      0.219       0.439      0.336
+clock-to-Q, Q falling         0.210      0.199       0.332      0.310
+clock-to-Q, QN rising         0.279      0.171       0.441      0.265
+clock-to-Q, QN falling        0.208      0.185       0.329      0.284
+clock-to-Q, worst             0.279      0.219       0.441      0.336
+setup, D rising               -0.015     0.114       -0.021     0.192
+setup, D falling              -0.020     0.113       -0.030     0.181
+hold, D rising                0.055      -0.058      0.085      -0.096
+hold, D falling               0.118      -0.031      0.171      -0.045
+clock-to-Q plus setup         0.264      0.333       0.420      0.527
+rise slope of Q (ns/pF)       2.752      2.767       4.313      4.328
+standby, worst state          378        543         1629       2942
+standby, mean of 8 states     320        505         1478       2614
 ============================  =========  ==========  =========  ==========
 
-At ss, clock-to-Q plus setup is 0.265 ns against the budget of 0.3 ns. The
-rise slope of Q and QN is 1.7 % below that of sg13g2_inv_1 at tt (2.764 ns/pF),
-within the 10 % that the drive requires. The dfrbp_1 standby figures are its
-Liberty leakage_power over VDD for the eight states with RESET_B high. The
-simulated schematic of dfrbp_1 gives 509 pA (tt) and 2911 pA (ss) in its worst
-state, within 7 % of its Liberty. Scaled by drive, lm_saff_1 leaks 0.61 times
-dfrbp_1 at tt and 0.55 times at ss in the worst state.
+At ss, clock-to-Q plus setup is 0.420 ns on the schematic against the budget of
+0.3 ns, and the extracted cell's Liberty gives 0.557 ns: clock to QN rising
+takes 0.554 ns at 0.0966 ns and 7.8 fF, and setup is 0.003 ns (signoff/pending
+lists the miss). The rise slope of Q and QN is 0.4 % below that of sg13g2_inv_1
+at tt (2.764 ns/pF), within the 10 % that the drive requires. The dfrbp_1
+standby figures are its Liberty leakage_power over VDD for the eight states with
+RESET_B high. The simulated schematic of dfrbp_1 gives 509 pA (tt) and 2911 pA
+(ss) in its worst state, within 7 % of its Liberty. Scaled by drive, the
+lm_saff_1 schematic leaks 0.69 times dfrbp_1 at tt and 0.55 times at ss in the
+worst state.
 
 =========  =========  ==========  =========  ==========
 state      lm_saff_1  dfrbp_1     lm_saff_1  dfrbp_1
 CLK D Q    tt         tt Liberty  ss         ss Liberty
 =========  =========  ==========  =========  ==========
-0 0 0      211        431         1451       2216
-0 0 1      211        543         1451       2942
-0 1 0      231        531         1646       2811
-0 1 1      231        525         1646       2720
-1 0 0      319        435         1338       2128
-1 0 1      319        532         1338       2686
-1 1 0      338        503         1533       2593
-1 1 1      338        541         1533       2813
+0 0 0      262        431         1328       2216
+0 0 1      262        543         1328       2942
+0 1 0      281        531         1523       2811
+0 1 1      281        525         1523       2720
+1 0 0      359        435         1434       2128
+1 0 1      359        532         1434       2686
+1 1 0      378        503         1629       2593
+1 1 1      378        541         1629       2813
 =========  =========  ==========  =========  ==========
 
-The lm_saff_1 figures are schematic figures. The project's leakage bench, run
-on the extracted layout, will give the figures that count.
+The project's leakage bench, run on the extracted layout, gives the figures
+that count (doc/leakage.rst).
 
 The hold time is positive, as usual for a sense-amplifier flip-flop, because D
 must stay until the sense stage has decided. With these edges the clock-to-Q
-alone is at least 0.23 ns at ss (the ``--idle 1.5`` run below), more than the
-0.185 ns hold, so a path from another lm_saff_1 meets it when the clock has no
+alone is at least 0.29 ns at ss (the ``--idle 1.5`` run below), more than the
+0.171 ns hold, so a path from another lm_saff_1 meets it when the clock has no
 skew. The hold grows with slower edges, so you should check hold slack in the
 block's timing run.
 
@@ -217,24 +232,65 @@ Input edges and clock history
 The figures above hold for the edges of a kit-sized driver. With linear ramps
 of 0.3294 ns on the pins, the middle slew of the kit's Liberty index,
 ``python3 benches/saff/saff_bench.py --corner ss --ramp 0.3294 --figures
-constraints --build build/saff_ramp`` gives a worst clock-to-Q of 0.369 ns, a
-worst setup of 0.007 ns and a hold of 0.402 ns for D falling at ss. The sum,
-0.376 ns, misses the budget at that slew, while dfrbp_1 needs 0.455 ns plus
-0.252 ns there. The budget therefore assumes clock and data edges of about
-0.04 ns at the pins.
+constraints --build build/saff_ramp`` gives a worst clock-to-Q of 0.529 ns, a
+worst setup of -0.006 ns and a hold of 0.394 ns for D falling at ss, against
+0.455 ns plus 0.252 ns for dfrbp_1 there.
 
 A short low phase makes the cell faster than the figures above.
 ``python3 benches/saff/saff_bench.py --corner ss --figures none --idle 1.5
---build build/saff_idle`` gives a worst clock-to-Q of 0.255 ns at ss (best
-0.231 ns), and the same with ``--idle 300`` gives 0.280 ns, against 0.285 ns
+--build build/saff_idle`` gives a worst clock-to-Q of 0.402 ns at ss (best
+0.294 ns), and the same with ``--idle 300`` gives 0.434 ns, against 0.441 ns
 from the DC start.
+
+Pulse bench
+-----------
+
+The pulse bench (``src/leakmux/pulse.py``, the command bench ``saff_pulse`` of
+signoff/leakmux.toml) runs the extracted cell at each corner at the built
+Liberty's least high pulse (min_pulse_width) for each CLK slew of its table,
+with the largest load that the Liberty allows (max_capacitance, 0.3 pF) on Q
+with 1 fF on QN, on QN with 1 fF on Q, and on both, storing 1 and 0. CLK is a
+straight ramp of the table's slew through 10 ohm. A 10 ns high pulse stores
+the old level, D moves to the new level 0.75 ns before the tested edge, and the
+output levels are judged 30 ns after the tested pulse, so that a slow finish is
+told from a loss. Each case is also run with a 3 ns pulse, and the delays of Q
+and QN from CLK must agree with that run. Two more cases run the block's high
+phase (half of prbs_clock_ns: 0.5 ns at tt, 0.8 ns at ss) with 0.3 pF on both
+outputs, and Q's 20-80 % time there is compared with the Liberty's transition
+at that load. Run it with::
+
+    signoff sim signoff/leakmux.toml saff_pulse --corner ss
+
+or ``PYTHONPATH=src build/venv/bin/python -m leakmux.pulse --corner ss``, which
+takes the netlist of build/extracted and the Liberty of build/lib. It prints a
+line for each case and these figures, which rows of signoff/leakmux.toml bound:
+
+======================  =====  =================================================
+figure                  limit  meaning
+======================  =====  =================================================
+lost_cases              0      cases whose outputs are not at the new level, each
+                               within 10 % of its rail, 30 ns after the pulse
+delay_error_pct         5      largest difference of a Q or QN delay at the
+                               least pulse from its delay after a 3 ns pulse
+transition_error_pct    5      largest difference of Q's 20-80 % time in the
+                               block's phase from the Liberty's transition
+======================  =====  =================================================
+
+On the built cell the bench loses no case at tt or ss. The largest delay
+difference is 4.6 % (ss, CLK slew 0.6408 ns, 7.8 fF on both outputs, storing 0:
+Q 0.593 ns against 0.567 ns after a 3 ns pulse), and the largest transition
+difference 0.5 % (ss, Q falling in 1.500 ns against 1.493 ns). Each corner takes
+86 ngspice runs and about 110 CPU-s. The flip-flop before this repair, whose
+output drivers conducted only while CLK was high, lost the new level in 19 of
+the 20 cases with 0.3 pF at tt and in all 20 at ss.
 
 Behavioural model
 -----------------
 
 ``verilog/lm_saff_1.v`` stores D on a clean 0 to 1 edge of CLK and drives QN as
 the inverse of Q. An unknown D at the edge, or a CLK edge from or to an unknown
-level, stores X. The model has no specify block yet. The testbench
+level, stores X. Its specify block holds delays, setup and hold written from the
+Liberty by ``make verilog`` (doc/characterisation.rst). The testbench
 ``tests/cases/saff/lm_saff_1_tb.v`` runs in Icarus Verilog from
 ``tests/test_saff_bench.py``.
 
@@ -249,20 +305,27 @@ Verilog model. It runs the bench at ss for clock-to-Q and checks both captures.
 It then builds a deck of its own for the same cell, drivers, load and history,
 with pulse sources, a 2.5 ps step and no measure statements, finds the 50 %
 crossings itself and requires the four clock-to-Q figures of the bench to
-agree within 2 %. The two Q edges differ by about 9 % at ss, so a swapped edge or a
-factor of 2 fails. The file takes about 4 CPU-s.
+agree within 0.5 %. The two Q edges differ by about 30 % at ss, so a swapped
+edge or a factor of 2 fails. The file takes about 4 CPU-s.
+
+``tests/test_pulse.py`` tests the pulse bench: its Liberty reading (each part
+missing, a garbled file, another cell), its cases, the level limits just inside
+and just outside for each output and level, the delay and transition errors
+with unequal values in both orders, a missing long-pulse twin or output edge,
+and a missing or garbled ngspice output. It runs the schematic from before the
+repair (tests/cases/pulse), which loses a state with 0.3 pF on QN at ss, and
+the present schematic, which keeps it, and compares Q's 20-80 % time and delay
+in the block's phase with a 2 ps run of its own whose crossings it finds from
+the waveform.
 
 What was not measured
 ---------------------
 
-* Every figure is from the schematic, without wiring capacitance. The
-  extracted layout has not been simulated yet. The margin at ss is 0.035 ns
-  (12 %) of the budget, and the extracted cell will use part of it.
-* The bench measures one input slew and one load. Delay and constraint tables
-  over slew and load, the minimum clock pulse width, pin capacitance and
-  energy belong to the characteriser and were not measured.
+* The schematic bench measures one input slew and one load. Delay and
+  constraint tables over slew and load, the minimum clock pulse width, pin
+  capacitance and energy belong to the characteriser (doc/characterisation.rst).
 * The fast corner, mismatch and metastability (resolution time near the setup
   limit) were not simulated.
-* The standby figures are schematic figures. The dfrbp_1 Liberty figures
-  come from the kit's own characterisation and are not a side-by-side run,
-  which is why the bench also simulates the dfrbp_1 schematic.
+* The standby figures of this page are schematic figures. The dfrbp_1 Liberty
+  figures come from the kit's own characterisation and are not a side-by-side
+  run, which is why the bench also simulates the dfrbp_1 schematic.

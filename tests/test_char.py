@@ -313,6 +313,48 @@ def test_bracket_without_a_passing_or_a_failing_value_fails():
             bracket(rule, 0.25, 0.1, +1, "lm_saff_1/tt/setup_rise/00")
 
 
+# capture judging
+
+CAPTURE_VDD = 1.08
+
+
+@pytest.mark.parametrize("expect", [1, 0])
+def test_captured_level_limits(expect):
+    scenario = measure.Scenario(preset=1 - expect, before=expect, expect=expect)
+    inside = CAPTURE_VDD * (0.905 if expect else 0.095)
+    outside = CAPTURE_VDD * (0.895 if expect else 0.105)
+    assert measure.captured(measure.Capture(inside, 0.3, 0.3), scenario, CAPTURE_VDD)
+    assert not measure.captured(measure.Capture(outside, 0.3, 0.3), scenario, CAPTURE_VDD)
+
+
+def test_captured_pushout_of_the_true_output():
+    scenario = measure.Scenario(preset=0, before=1, expect=1)
+    reference = measure.Capture(CAPTURE_VDD, 0.300, 0.320)
+
+    def judge(delay, other):
+        return measure.captured(measure.Capture(CAPTURE_VDD, delay, other), scenario, CAPTURE_VDD, reference)
+    # 10 % of 0.300 ns is 0.030 ns; the inverted output is not judged
+    assert judge(0.329, 0.9)
+    assert not judge(0.331, 0.320)
+    assert not judge(None, 0.320)
+    assert not judge(-0.01, 0.320)
+
+
+def test_captured_pulse_judges_both_outputs_at_the_pulse_pushout():
+    scenario = measure.Scenario(preset=0, before=1, expect=1, high=0.2)
+    reference = measure.Capture(CAPTURE_VDD, 0.300, 0.320)
+
+    def judge(delay, other):
+        return measure.captured(measure.Capture(CAPTURE_VDD, delay, other), scenario, CAPTURE_VDD, reference,
+                                measure.PULSE_PUSHOUT, both=True)
+    # 5 % of 0.300 ns is 0.015 ns and of 0.320 ns 0.016 ns; each output just inside and just past
+    assert judge(0.314, 0.335)
+    assert not judge(0.316, 0.335)
+    assert not judge(0.314, 0.337)
+    assert not judge(0.337, 0.314)
+    assert not judge(0.314, None)
+
+
 # input waveforms
 
 def test_pwl_plain_pulse():

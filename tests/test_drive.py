@@ -82,10 +82,7 @@ def test_kit_cells_against_the_kit_inverter():
 
 
 # the built library; it fails while build/lib is missing
-MISSES = {
-    "lm_saff_1": "load slope 2.43 ns/pF at tt in the characterised build of build/lib, 11.7 % below the 2.76 "
-                 "of sg13g2_inv_1",
-}
+MISSES = {}
 
 
 @pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.miss(MISSES[cell])) if cell in MISSES else cell

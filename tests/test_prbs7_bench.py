@@ -414,9 +414,9 @@ def small_block(path, labels):
     top.add(gdstk.Reference(cells["lm_mux2_1"], (0, 0)), gdstk.Reference(cells["lm_saff_1"], (5.76, 0)))
 
     # mux X to flip-flop D on Metal2
-    for x in (4.8, 10.56):
+    for x in (4.8, 6.72):
         top.add(gdstk.rectangle((x - 0.095, 2.405), (x + 0.095, 2.595), layer=19))
-    top.add(gdstk.rectangle((4.655, 2.4), (10.705, 2.6), layer=10))
+    top.add(gdstk.rectangle((4.655, 2.4), (6.865, 2.6), layer=10))
     for text, x, y, layer in labels:
         top.add(gdstk.Label(text, (x, y), layer=layer, texttype=25))
     library.add(top)
@@ -424,7 +424,7 @@ def small_block(path, labels):
     return path
 
 
-LABELS = [("d1", 7.5, 2.5, 10), ("q1", 17.76, 1.14, 8), ("clk", 7.56, 2.5, 8), ("sel", 3.3, 2.5, 8),
+LABELS = [("d1", 5.5, 2.5, 10), ("q1", 19.0, 3.18, 8), ("clk", 10.5, 2.5, 8), ("sel", 3.3, 2.5, 8),
           ("VDD", 2.0, 3.78, 8), ("VSS", 2.0, 0.0, 8)]
 
 
@@ -445,7 +445,7 @@ def test_extraction_of_a_small_placement(tmp_path):
     ports = bench.subckt_ports(tmp_path / "block.spice")
     assert sorted(ports) == sorted(["d1", "q1", "clk", "sel", "VDD", "VSS"])
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 12 + 29
+    assert len(devices) == 12 + 25
     assert all(line.endswith(" pre_layout=0") and " sg13_lv_" in line for line in devices)
     # the Metal2 wire joins the mux output to the flip-flop's D, and has capacitance
     assert any(line.startswith("X") and " d1 " in line and " sg13_lv_nmos " in line for line in devices)

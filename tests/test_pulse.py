@@ -20,11 +20,12 @@ def tables():
     return pulse.flop_figures(FLOP)[2]
 
 
-def result(store=1, q=None, qn=None, phase=False, transition=None, reached=True, slew=0.0966, load=0.3):
-    case = pulse.Case("case", slew, 0.8, load, load, store, phase)
+def result(store=1, q=None, qn=None, phase=False, transition=None, reached=True, slew=0.0966, load=0.3,
+           delays=(1.5, 1.4), name="case"):
+    case = pulse.Case(name, slew, 0.8, load, load, store, phase)
     q = store * VDD if q is None else q
     qn = (1 - store) * VDD if qn is None else qn
-    return pulse.Outcome(case, q, qn, transition, reached)
+    return pulse.Outcome(case, q, qn, transition, reached, delays)
 
 
 # Liberty figures
@@ -75,19 +76,21 @@ def test_grid_value_refuses_a_point_off_the_grid():
 # cases
 
 def test_cases_load_each_output_with_its_own_limit():
-    widths, capacitance, _ = pulse.flop_figures(FLOP)
-    found = pulse.cases(widths, capacitance, 0.8)
+    widths, capacitance, found_tables = pulse.flop_figures(FLOP)
+    # the index holds 0.18 and 0.3 pF; 0.3 pF lies above the 0.25 pF that QN allows
+    found = pulse.cases(widths, capacitance, 0.8, found_tables["rise_transition"].index_2)
     width_cases = [case for case in found if not case.phase]
-    assert len(width_cases) == 3 * 3 * 2
-    assert {(case.q_load, case.qn_load) for case in width_cases} == {(0.3, pulse.LIGHT_LOAD),
-                                                                    (pulse.LIGHT_LOAD, 0.25), (0.3, 0.25)}
+    assert len(width_cases) == 3 * 4 * 2
+    assert {(case.q_load, case.qn_load) for case in width_cases} == {
+        (0.3, pulse.LIGHT_LOAD), (pulse.LIGHT_LOAD, 0.25), (0.3, 0.25), (0.18, 0.18)}
     assert {(case.clock_slew, case.high) for case in width_cases} == set(widths)
-    assert sorted(case.store for case in width_cases) == [0] * 9 + [1] * 9
+    assert sorted(case.store for case in width_cases) == [0] * 12 + [1] * 12
     phase_cases = [case for case in found if case.phase]
     assert [(case.high, case.q_load, case.qn_load, case.store) for case in phase_cases] == [
         (0.8, 0.3, 0.25, 1), (0.8, 0.3, 0.25, 0)]
     assert len({case.name for case in found}) == len(found)
     assert not any(case.phase for case in pulse.cases(widths, capacitance, None))
+    assert len(pulse.cases(widths, capacitance, None)) == 3 * 3 * 2
 
 
 def test_timeline_judges_long_after_the_tested_pulse():
@@ -122,27 +125,56 @@ def test_transition_error_compares_the_edge_that_the_stored_level_gives():
     assert pulse.transition_error(result(1, phase=True, transition=None), tables()) is None
 
 
-def test_tally_counts_losses_and_takes_the_largest_error_in_both_orders():
-    lost_one = result(1, q=0.0, qn=VDD)
-    slow = result(1, phase=True, transition=1.6 * 1.07)
-    fast = result(0, phase=True, transition=1.2 * 0.91)
-    for order in ([lost_one, slow, fast], [fast, slow, lost_one]):
-        lost, error, lines = pulse.tally(order, tables(), VDD)
+def test_pushout_takes_the_output_that_differs_more_in_both_orders():
+    long = result(delays=(1.0, 2.0))
+    assert pulse.pushout(result(delays=(1.06, 2.04)), long) == pytest.approx(6.0)
+    assert pulse.pushout(result(delays=(1.02, 2.12)), long) == pytest.approx(6.0)
+    assert pulse.pushout(result(delays=(0.93, 2.04)), long) == pytest.approx(-7.0)
+    assert pulse.pushout(result(delays=(1.02, None)), long) is None
+    assert pulse.pushout(result(delays=(1.02, 2.0)), result(delays=(None, 2.0))) is None
+
+
+def test_tally_counts_losses_and_takes_the_largest_errors_in_both_orders():
+    lost_one = result(1, q=0.0, qn=VDD, name="lost")
+    early = result(1, delays=(0.95, 1.4), name="early")
+    late = result(0, delays=(1.5, 1.442), name="late")
+    twins = {"lost": result(1), "early": result(1, delays=(1.0, 1.4)), "late": result(0, delays=(1.5, 1.4))}
+    slow = result(1, phase=True, transition=1.6 * 1.07, name="slow")
+    fast = result(0, phase=True, transition=1.2 * 0.91, name="fast")
+    for order in ([lost_one, early, late, slow, fast], [fast, slow, late, early, lost_one]):
+        lost, delay_error, transition_error, lines = pulse.tally(order, twins, tables(), VDD)
         assert lost == 1
-        assert error == pytest.approx(9.0)
-        assert len(lines) == 3
-    lost, error, _ = pulse.tally([result(1), result(0)], tables(), VDD)
-    assert (lost, error) == (0, None)
+        assert delay_error == pytest.approx(5.0)
+        assert transition_error == pytest.approx(9.0)
+        assert len(lines) == 5
+    lost, delay_error, transition_error, _ = pulse.tally([result(1, name="a")], {"a": result(1)}, tables(), VDD)
+    assert (lost, delay_error, transition_error) == (0, 0.0, None)
+
+
+def test_tally_fails_without_a_stored_twin_or_an_edge():
+    with pytest.raises(pulse.PulseError, match="long-pulse twin"):
+        pulse.tally([result(1, name="a")], {}, tables(), VDD)
+    with pytest.raises(pulse.PulseError, match="long-pulse twin"):
+        pulse.tally([result(1, name="a")], {"a": result(1, q=0.0, qn=VDD)}, tables(), VDD)
+    with pytest.raises(pulse.PulseError, match="output edge is missing"):
+        pulse.tally([result(1, name="a", delays=(1.5, None))], {"a": result(1)}, tables(), VDD)
 
 
 def test_tally_fails_when_q_never_left_its_level():
     with pytest.raises(pulse.PulseError, match="never left its old level"):
-        pulse.tally([result(1, phase=True, transition=None)], tables(), VDD)
+        pulse.tally([result(1, phase=True, transition=None)], {}, tables(), VDD)
 
 
 def test_tally_marks_a_lower_bound():
-    _, error, lines = pulse.tally([result(1, phase=True, transition=31.0, reached=False)], tables(), VDD)
+    _, _, error, lines = pulse.tally([result(1, phase=True, transition=31.0, reached=False)], {}, tables(), VDD)
     assert "at least" in lines[0] and error > 1000
+
+
+def test_twin_has_the_long_pulse():
+    case = pulse.Case("width_case", 0.0966, 0.2, 0.3, 0.001, 0)
+    long = pulse.twin(case)
+    assert (long.name, long.high) == ("width_case_long", pulse.LONG_HIGH)
+    assert (long.clock_slew, long.q_load, long.qn_load, long.store) == (0.0966, 0.3, 0.001, 0)
 
 
 def test_outcome_refuses_output_without_the_levels():
@@ -155,8 +187,10 @@ def test_outcome_refuses_output_without_the_levels():
 
 def test_outcome_reads_a_transition_or_its_lower_bound():
     case = pulse.Case("case", 0.0966, 0.8, 0.3, 0.3, 1, True)
-    full = pulse.outcome(case, "q_end = 1.08\nqn_end = 0\nq_slew = 1.7e-09\nq_start = 16e-09\n", VDD)
+    full = pulse.outcome(case, "q_end = 1.08\nqn_end = 0\nq_slew = 1.7e-09\nq_start = 16e-09\n"
+                               "q_delay = 1.5e-09\nqn_delay = 1.4e-09\n", VDD)
     assert (full.transition, full.reached) == (pytest.approx(1.7), True)
+    assert full.delays == (pytest.approx(1.5), pytest.approx(1.4))
     judge = pulse.timeline(case)["judge"]
     partial = pulse.outcome(case, "q_end = 0.5\nqn_end = 0.5\nq_start = 16e-09\n", VDD)
     assert (partial.transition, partial.reached) == (pytest.approx(judge - 16.0), False)
@@ -246,27 +280,32 @@ def crossing(times, volts, level, rising, after):
     raise AssertionError(f"no crossing of {level} V after {after} ns")
 
 
-def fine_transition(folder, netlist, case):
-    """Q's 20-80 % time from a 2 ps run of the bench's deck without its measures, crossings found here"""
+def fine_figures(folder, netlist, case):
+    """Q's 20-80 % time and its delay from CLK from a 2 ps run of the bench's deck without its
+    measures, crossings found here"""
     text, ports = spice.subckt(netlist, "lm_saff_1")
     deck = pulse.deck_text(case, "\n".join(spice.model_lines("ss") + [".temp 125"]), VDD, text, ports)
     deck = re.sub(r"^tran .*$", f"tran 0.2p {pulse.timeline(case)['judge']:.6g}n 0 2p", deck, flags=re.M)
     deck = re.sub(r"^(meas|print) .*\n", "", deck, flags=re.M)
-    deck = deck.replace(".endc", "wrdata q.txt v(q)\n.endc")
+    deck = deck.replace(".endc", "wrdata q.txt v(q) v(clk)\n.endc")
     spice.Runner(folder).run(case.name, deck)
     rows = [line.split() for line in (Path(folder) / case.name / "q.txt").read_text().splitlines()]
     times = [float(row[0]) * 1e9 for row in rows]
     volts = [float(row[1]) for row in rows]
+    clock = [float(row[3]) for row in rows]
     after = pulse.timeline(case)["clock"] - 0.1
     low, high = 0.2 * VDD, 0.8 * VDD
+    edge = crossing(times, clock, VDD / 2, True, after)
+    delay = crossing(times, volts, VDD / 2, bool(case.store), after) - edge
     if case.store:
-        return crossing(times, volts, high, True, after) - crossing(times, volts, low, True, after)
-    return crossing(times, volts, low, False, after) - crossing(times, volts, high, False, after)
+        return crossing(times, volts, high, True, after) - crossing(times, volts, low, True, after), delay
+    return crossing(times, volts, low, False, after) - crossing(times, volts, high, False, after), delay
 
 
-def test_transition_against_a_second_simulation(tmp_path):
-    """Q's rise and fall in the block's high phase at ss, each within 2 % of a second run; the two edges
-    differ by more than 10 %, so a swapped edge fails"""
+def test_transition_and_delay_against_a_second_simulation(tmp_path):
+    """Q's rise and fall in the block's high phase at ss, their 20-80 % times within 2 % and their delays
+    from CLK within 1 % of a second run; the two edges differ by more than twice that, so a swapped
+    edge fails"""
     needs_kit()
     netlist = repaired_netlist(tmp_path)
     found = {}
@@ -274,7 +313,9 @@ def test_transition_against_a_second_simulation(tmp_path):
         case = pulse.Case(f"phase_{store}", 0.0966, 0.8, 0.3, 0.3, store, True)
         outcome = simulate(tmp_path, netlist, case)
         assert pulse.stored(outcome, VDD) and outcome.reached
-        fine = fine_transition(tmp_path / "second", netlist, case)
+        fine, delay = fine_figures(tmp_path / "second", netlist, case)
         assert math.isclose(outcome.transition, fine, rel_tol=0.02), (store, outcome.transition, fine)
-        found[store] = fine
-    assert abs(found[1] / found[0] - 1) > 0.10, found
+        assert math.isclose(outcome.delays[0], delay, rel_tol=0.01), (store, outcome.delays[0], delay)
+        found[store] = fine, delay
+    assert abs(found[1][0] / found[0][0] - 1) > 0.04, found
+    assert abs(found[1][1] / found[0][1] - 1) > 0.02, found

@@ -144,10 +144,12 @@ def test_missing_osdi_is_named():
 def test_schematic_within_generator_limits():
     cell = read_cdl(ROOT / "cells" / "lm_saff_1.cdl", "lm_saff_1")
     assert cell.ports == ("CLK", "D", "Q", "QN", "VDD", "VSS")
-    assert len(cell.devices) == 28
+    assert len(cell.devices) == 24
     bench.check_limits(cell)
     devices = {device.name: device for device in cell.devices}
-    assert devices["MP7"].width >= 1.12 and devices["MN9"].width >= 0.74
+    for pull_up, pull_down, output in (("MP11", "MN11", "Q"), ("MP12", "MN12", "QN")):
+        assert devices[pull_up].drain == devices[pull_down].drain == output
+        assert devices[pull_up].width >= 1.12 and devices[pull_down].width >= 0.74
     assert devices["MN5"].gate == "VDD"
 
 
@@ -212,6 +214,10 @@ def crossing(times, volts, level, rising, after):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
+# the bench and the plain transient agree within 0.2 % on each edge
+TOLERANCE = 0.005
+
+
 def test_clock_to_q_against_a_plain_transient(bench_at_ss):
     # the same cell, drivers, load and history (CLK low from a DC start, D 1.5 ns before the edge),
     # built here with pulse sources, a 2.5 ps step and no measure statements
@@ -236,7 +242,7 @@ def test_clock_to_q_against_a_plain_transient(bench_at_ss):
             f"xd{level} d{level} d_in{level} vdd vss sg13g2_inv_1",
             f"xdut{level} clk{level} d{level} q{level} qn{level} vdd vss lm_saff_1",
             f"cq{level} q{level} 0 8f", f"cqn{level} qn{level} 0 8f",
-            f".ic v(q{level})={1.08 * (1 - level)} v(qn{level})={1.08 * level}",
+            f".ic v(xdut{level}.q_latch)={1.08 * (1 - level)} v(xdut{level}.qn_latch)={1.08 * level}",
         ]
     deck = "* lm_saff_1 plain transient\n" + "\n".join(lines) + """
 .control
@@ -261,8 +267,8 @@ wrdata plain.txt v(clk1) v(q1) v(qn1) v(clk0) v(q0) v(qn0)
     for label, delay in plain.items():
         printed = printed_delay(bench_at_ss, label)
         print(f"{label}: bench {printed:.4f} ns, plain transient {delay * 1e9:.4f} ns")
-        assert printed == pytest.approx(delay * 1e9, rel=0.02)
+        assert printed == pytest.approx(delay * 1e9, rel=TOLERANCE)
 
     # the two Q edges differ by more than twice the tolerance, so a swapped edge fails above
     rise, fall = plain["Q rising (captures 1)"], plain["Q falling (captures 0)"]
-    assert abs(rise - fall) > 0.04 * max(rise, fall)
+    assert abs(rise - fall) > 2 * TOLERANCE * max(rise, fall)

@@ -21,12 +21,12 @@ module lm_saff_1 (CLK, D, Q, QN);
 
   // delays and limits from Liberty, each inside its tables' range at every corner
   specify
-    (posedge CLK => (Q +: D)) = (0.291, 0.347);
-    (posedge CLK => (QN -: D)) = (0.294, 0.354);
-    $setuphold(posedge CLK, posedge D, -0.016, 0.128);
-    $setuphold(posedge CLK, negedge D, 0.003, 0.211);
-    $width(posedge CLK, 0.266);
-    $width(negedge CLK, 0.652);
+    (posedge CLK => (Q +: D)) = (0.390, 0.355);
+    (posedge CLK => (QN -: D)) = (0.480, 0.288);
+    $setuphold(posedge CLK, posedge D, -0.025, 0.147);
+    $setuphold(posedge CLK, negedge D, 0.002, 0.156);
+    $width(posedge CLK, 0.295);
+    $width(negedge CLK, 0.529);
   endspecify
 endmodule
 `endcelldefine

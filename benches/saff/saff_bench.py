@@ -280,9 +280,10 @@ def clock_edges(edge, high, idle=None):
 
 
 def stored(level, vdd):
-    """Initial conditions that start the output latch in a state; the rest of the cell starts at its
-    DC point. Node sets alone let the solver settle the latch the other way on some sizings."""
-    return f".ic v(q)={vdd * level} v(qn)={vdd * (1 - level)}"
+    """Initial conditions that start the latch and the outputs in a state; the rest of the cell starts
+    at its DC point. Node sets alone let the solver settle the latch the other way on some sizings."""
+    high, low = vdd * level, vdd * (1 - level)
+    return f".ic v(xdut.q_latch)={high} v(xdut.qn_latch)={low} v(q)={high} v(qn)={low}"
 
 
 def direction(level):

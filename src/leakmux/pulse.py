@@ -6,7 +6,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from leakmux import ROOT, liberty, spice
@@ -25,6 +25,7 @@ PRESET_HIGH = 10.0          # long enough to settle the old level at the largest
 LOW_BEFORE = 3.0
 DATA_BEFORE = 0.75          # D reaches its new level this long before the tested edge
 JUDGE_AFTER = 30.0          # output levels are judged this long after the tested pulse
+LONG_HIGH = 3.0             # the twin of each least pulse, whose delays the least pulse is held to
 STEP = 0.02
 RAIL = 0.10                 # a level counts within this share of VDD of its rail
 
@@ -51,12 +52,14 @@ class Outcome:
     qn: float
     transition: float | None    # ns, Q 20 % to 80 %, phase cases only
     reached: bool               # Q reached the far threshold before the judging point
+    delays: tuple = (None, None)    # ns, CLK 50 % to Q and to QN 50 %, where each crossed
 
 
 # Liberty figures
 
 def flop_figures(path, cell=CELL):
-    """min_pulse_width (high) by CLK slew, max_capacitance of Q and QN, and Q's transition tables"""
+    """min_pulse_width (high) by CLK slew, max_capacitance of Q and QN, and Q's transition tables,
+    whose load index is the delay tables' too"""
     library = liberty.read(path)
     group = liberty.cell(library, cell)
     pins = {pin.name: pin for pin in group.all("pin")}
@@ -102,12 +105,16 @@ def grid_value(table, slew, load, where):
     return table.values[i][j]
 
 
-def cases(widths, capacitance, phase):
-    """Each least high pulse with the largest load on Q, on QN and on both, storing 1 and 0; then the
-    block's high phase with the largest load on both"""
+def cases(widths, capacitance, phase, index=()):
+    """Each least high pulse with the largest load on Q, on QN and on both, and with each load of the
+    delay index below them on both, storing 1 and 0; then the block's high phase with the largest load
+    on both"""
     found = []
     heavy_q, heavy_qn = capacitance["Q"], capacitance["QN"]
     loads = {"q": (heavy_q, LIGHT_LOAD), "qn": (LIGHT_LOAD, heavy_qn), "both": (heavy_q, heavy_qn)}
+    for load in index:
+        if LIGHT_LOAD < load < min(heavy_q, heavy_qn):
+            loads[f"both_{load:g}"] = (load, load)
     for slew, width in widths:
         for label, (q_load, qn_load) in loads.items():
             for store in (1, 0):
@@ -116,6 +123,11 @@ def cases(widths, capacitance, phase):
         for store in (1, 0):
             found.append(Case(f"phase_{phase:g}_both_{store}", PHASE_SLEW, phase, heavy_q, heavy_qn, store, True))
     return found
+
+
+def twin(case):
+    """The same case with a long high pulse"""
+    return replace(case, name=case.name + "_long", high=LONG_HIGH)
 
 
 # deck
@@ -144,13 +156,18 @@ def deck_text(case, header, vdd, subckt_text, ports, cell=CELL):
              f"rclk clk_ramp clk {CLOCK_RESISTANCE}",
              f"vd d 0 {pwl(not case.store, data_edges, vdd)}",
              f"cq q 0 {case.q_load}p", f"cqn qn 0 {case.qn_load}p"]
+    after = times["clock"] - ramp(case.clock_slew) / 2
+    middle = vdd / 2
     control = [f"tran {STEP / 10:g}n {times['judge'] + 0.1:.6g}n 0 {STEP:g}n",
                f"meas tran q_end find v(q) at={times['judge']:.6g}n",
                f"meas tran qn_end find v(qn) at={times['judge']:.6g}n",
-               "print q_end", "print qn_end"]
+               f"meas tran q_delay trig v(clk) val={middle:.6g} td={after:.6g}n rise=1 "
+               f"targ v(q) val={middle:.6g} td={after:.6g}n {'rise' if case.store else 'fall'}=1",
+               f"meas tran qn_delay trig v(clk) val={middle:.6g} td={after:.6g}n rise=1 "
+               f"targ v(qn) val={middle:.6g} td={after:.6g}n {'fall' if case.store else 'rise'}=1",
+               "print q_end", "print qn_end", "print q_delay", "print qn_delay"]
     if case.phase:
         low, high = 0.2 * vdd, 0.8 * vdd
-        after = times["clock"] - ramp(case.clock_slew) / 2
         if case.store:
             control.append(f"meas tran q_slew trig v(q) val={low:.6g} td={after:.6g}n rise=1 "
                            f"targ v(q) val={high:.6g} td={after:.6g}n rise=1")
@@ -174,7 +191,9 @@ def outcome(case, text, vdd):
         elif start is not None:
             # the far threshold was not reached: the time to the judging point is a lower bound
             transition = timeline(case)["judge"] - start * 1e9
-    return Outcome(case, values["q_end"], values["qn_end"], transition, reached)
+    delays = tuple(None if found is None else found * 1e9
+                   for found in (spice.read_optional(text, "q_delay"), spice.read_optional(text, "qn_delay")))
+    return Outcome(case, values["q_end"], values["qn_end"], transition, reached, delays)
 
 
 # judging
@@ -196,11 +215,25 @@ def transition_error(result, tables):
     return (result.transition / expected - 1) * 100, expected
 
 
-def tally(results, tables, vdd):
-    """Cases that lost the new level, the largest transition error of the phase cases (%, None without
-    such cases), and a line for each case"""
+def pushout(result, long):
+    """The delay of Q or QN, whichever differs more, against its delay after a long pulse, signed %
+    (None where either run lacks an output edge)"""
+    worst = None
+    for delay, settled in zip(result.delays, long.delays):
+        if delay is None or settled is None or settled <= 0:
+            return None
+        value = (delay / settled - 1) * 100
+        if worst is None or abs(value) > abs(worst):
+            worst = value
+    return worst
+
+
+def tally(results, twins, tables, vdd):
+    """Cases that lost the new level, the largest delay error of a least pulse against its long twin and
+    the largest transition error of the phase cases (%, None without such cases), and a line for each
+    case. twins maps each least-pulse case's name to the outcome of its long twin."""
     lost = 0
-    errors = []
+    delay_errors, transition_errors = [], []
     lines = []
     for result in results:
         case = result.case
@@ -215,10 +248,21 @@ def tally(results, tables, vdd):
             bound = "" if result.reached else "at least "
             note += (f", Q 20-80 % {bound}{result.transition:.4f} ns against {expected:.4f} ns in the "
                      f"Liberty ({bound}{pct:+.1f} %)")
-            errors.append(abs(pct))
+            transition_errors.append(abs(pct))
+        elif kept:
+            long = twins.get(case.name)
+            if long is None or not stored(long, vdd):
+                raise PulseError(f"{case.name}: its long-pulse twin gives no stored reference")
+            pct = pushout(result, long)
+            if pct is None:
+                raise PulseError(f"{case.name}: an output edge is missing, so the delays cannot be compared")
+            note += (f", Q {result.delays[0]:.4f} ns and QN {result.delays[1]:.4f} ns against "
+                     f"{long.delays[0]:.4f} and {long.delays[1]:.4f} ns after {LONG_HIGH:g} ns ({pct:+.1f} %)")
+            delay_errors.append(abs(pct))
         lines.append(f"  {case.name:<26} {case.high:8.4f} {case.q_load:6.3f} {case.qn_load:6.3f} "
                      f"{result.q:7.3f} {result.qn:7.3f}  {note}")
-    return lost, max(errors) if errors else None, lines
+    return (lost, max(delay_errors) if delay_errors else None,
+            max(transition_errors) if transition_errors else None, lines)
 
 
 # bench
@@ -255,7 +299,7 @@ def run(corner_name, folder, liberty_path, netlist_path, header_path=None, phase
     widths, capacitance, tables = flop_figures(liberty_path)
     if phase is None:
         phase = locked_phase(corner_name)
-    todo = cases(widths, capacitance, phase)
+    todo = cases(widths, capacitance, phase, tables["rise_transition"].index_2)
     print(f"pulse bench at {corner_name}: {vdd:g} V, {corner.temp:g} C; {len(todo)} cases on {netlist_path} "
           f"with {liberty_path}, runs in {folder}", flush=True)
 
@@ -264,17 +308,20 @@ def run(corner_name, folder, liberty_path, netlist_path, header_path=None, phase
     def simulate(case):
         return outcome(case, runner.run(case.name, deck_text(case, header, vdd, subckt_text, ports)), vdd)
 
+    twins = [twin(case) for case in todo if not case.phase]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(simulate, todo))
-
-    lost, error, lines = tally(results, tables, vdd)
+        results = list(pool.map(simulate, todo + twins))
+    long = {result.case.name[:-len("_long")]: result for result in results[len(todo):]}
+    lost, delay_figure, transition_figure, lines = tally(results[:len(todo)], long, tables, vdd)
     print(f"  {'case':<26} {'high ns':>8} {'Q pF':>6} {'QN pF':>6} {'Q V':>7} {'QN V':>7}  result")
     print("\n".join(lines))
     print(f"ngspice runs {runner.count}, ngspice CPU time {runner.cpu:.1f} s, "
           f"bench CPU time {time.process_time() - started:.1f} s")
     print(f"lost_cases = {lost}")
-    if error is not None:
-        print(f"transition_error_pct = {error:.2f}")
+    if delay_figure is not None:
+        print(f"delay_error_pct = {delay_figure:.2f}")
+    if transition_figure is not None:
+        print(f"transition_error_pct = {transition_figure:.2f}")
     return results
 
 

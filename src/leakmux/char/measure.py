@@ -12,6 +12,9 @@ LOADS = [0.001, 0.0078, 0.0234, 0.0648, 0.18, 0.3]
 CONSTRAINT_SLEWS = [0.0186, 0.0966, 0.6408]
 # a capture counts when its clock-to-output delay is at most this much over the settled one
 PUSHOUT = 1.10
+# a clock pulse counts when both outputs' delays stay this close to the settled ones, the accuracy that
+# the delay tables are held to
+PULSE_PUSHOUT = 1.05
 BISECTION_STEPS = 8
 # a constraint point's search starts this far either side of its neighbour's value, ns
 NEIGHBOUR_SPAN_NS = 0.1
@@ -24,6 +27,9 @@ SETTLED = 0.02
 DISABLE_SHARE = 0.1
 DISABLE_LEAST_A = 1e-6
 FF_LOAD = 0.0065
+# loads (true output, inverted output) of the instances that judge a high pulse: a short pulse delays
+# a latch-driven output most at mid-range loads, so two of those join the light one
+PULSE_LOADS = ((FF_LOAD, FF_LOAD), (0.0234, 0.0648), (0.0648, 0.0234))
 
 
 class CharacteriseError(RuntimeError):
@@ -239,8 +245,8 @@ def flop_times(slew, load, settings):
     r = ramp(slew)
     fast = ramp(FAST_SLEW_NS)
     span = window(slew, load, settings.settle_ns, settings.settle_per_pf)
-    # the preset pulse lasts until its output edge has settled at this load; with a shorter one the
-    # output latch, held only by its keepers, can lose a heavily loaded output that is still moving
+    # the preset pulse lasts until its output edge has settled at this load, because the leakage
+    # current is read over the quiet end of that pulse
     preset = window(FAST_SLEW_NS, load, settings.settle_ns, settings.settle_per_pf)
     times = {"p1": LEAD_NS + fast, "p0": LEAD_NS + fast + max(PRESET_NS, preset)}
     times["d1"] = times["p0"] + 0.5
@@ -284,8 +290,8 @@ def flop_table(runner, corner, cell, subckt_text, arc, settings):
             deck.tran(times["stop"], span / STEPS)
             starts[k] = {1: times["c1"] - r / 2 - 0.01, 3: times["c3"] - r / 2 - 0.01}
             ends[k] = {1: times["c1f"] - r / 2 - 0.01, 3: times["c3f"] - r / 2 - 0.01}
-            # the preset pulse lasts until its output has settled, so its end is quiet; after CLK falls
-            # the sense stage draws tens of microamperes for some hundred picoseconds
+            # the end of the preset pulse is quiet; after CLK falls the sense stage draws tens of
+            # microamperes for some hundred picoseconds
             quiet = (times["p0"] - 0.3, times["p0"] - fast / 2 - 0.01)
             names += measure_edges(deck, k, edges, clock, pin_rising, arc.output, starts[k], ends[k], quiet)
     label = f"{cell.name}/{corner}/{arc.name}"
@@ -298,6 +304,7 @@ def flop_table(runner, corner, cell, subckt_text, arc, settings):
 class Capture:
     stored: float        # true output level at the end, V
     delay: float | None  # clock 50 % to true output 50 %, ns, where it crossed
+    other: float | None = None   # clock 50 % to the inverted output's 50 %, ns, where it crossed
 
 
 @dataclass(frozen=True)
@@ -312,11 +319,13 @@ class Scenario:
     low: float | None = None      # width of a low pulse just before the tested edge, ns
 
 
-def capture_run(runner, corner, cell, subckt_text, name, scenario):
-    """The flop holds a preset level; D moves; CLK rises at a fixed time. Returns Q and its delay."""
+def capture_run(runner, corner, cell, subckt_text, name, scenario, loads=((FF_LOAD, FF_LOAD),)):
+    """The flop holds a preset level; D moves; CLK rises at a fixed time. One instance for each pair of
+    loads (true output, inverted output) shares CLK and D; returns a Capture of each."""
     vdd = spice.corner(corner).vdd
     clock, data = cell.ff["clocked_on"], cell.ff["next_state"]
     true_pin = next(pin for pin in cell.outputs if cell.functions[pin].text.strip() == "IQ")
+    inverted_pin = next((pin for pin in cell.outputs if cell.functions[pin].text.strip() == "IQN"), None)
     fast = ramp(FAST_SLEW_NS)
     r = ramp(scenario.clock_slew)
     preset_rise = LEAD_NS + fast
@@ -332,10 +341,10 @@ def capture_run(runner, corner, cell, subckt_text, name, scenario):
     else:
         clock_edges.append(Edge(preset_fall, False, FAST_SLEW_NS))
     clock_edges += [Edge(t_clock, True, scenario.clock_slew), Edge(t_clock + high, False, scenario.clock_slew)]
-    stop = t_clock + high + r + window(scenario.clock_slew, FF_LOAD) + max(0.0, scenario.offset or 0.0) + 1.0
+    heaviest = max(max(pair) for pair in loads)
+    stop = t_clock + high + r + window(scenario.clock_slew, heaviest) + max(0.0, scenario.offset or 0.0) + 1.0
 
     deck = Deck(f"{cell.name} capture {name}", corner, cell, subckt_text)
-    deck.add(f".param ffload={FF_LOAD}p")
     deck.drive(clock, False, clock_edges)
     d_edges = []
     level = scenario.preset
@@ -345,30 +354,50 @@ def capture_run(runner, corner, cell, subckt_text, name, scenario):
     if scenario.offset is not None:
         d_edges.append(Edge(t_clock + scenario.offset, not level, scenario.data_slew))
     deck.drive(data, bool(scenario.preset), d_edges)
-    for pin in cell.outputs:
-        deck.load(pin, "ffload")
+    outputs = {true_pin: "rise" if scenario.expect else "fall"}
+    if inverted_pin:
+        outputs[inverted_pin] = "fall" if scenario.expect else "rise"
     deck.tran(stop, CAPTURE_STEP_NS)
-    deck.value("stored", net(true_pin), stop - 0.01)
-    deck.prints("stored")
-    deck.control.append(f"meas tran tq when v({net(true_pin)})={vdd / 2:.6g} "
-                        f"{'rise' if scenario.expect else 'fall'}=1 td={t_clock - r / 2:.6g}n")
-    deck.prints("tq")
+    for k, pair in enumerate(loads):
+        nets = {pin: net(pin) if k == 0 else f"{net(pin)}_{k}" for pin in outputs}
+        if k:
+            deck.add(f"xdut{k} " + " ".join(nets.get(port, net(port)) for port in cell.ports) + f" {cell.name}")
+        for (pin, node), load in zip(nets.items(), pair):
+            deck.add(f"cload_{node} {node} 0 {load}p")
+        deck.value(f"stored_{k}", nets[true_pin], stop - 0.01)
+        deck.prints(f"stored_{k}")
+        for number, (pin, edge) in enumerate(outputs.items()):
+            deck.control.append(f"meas tran t{number}_{k} when v({nets[pin]})={vdd / 2:.6g} "
+                                f"{edge}=1 td={t_clock - r / 2:.6g}n")
+            deck.prints(f"t{number}_{k}")
     label = f"{cell.name}/{corner}/{name}"
     text = runner.run(label.replace("/", "_"), deck.text())
-    stored = spice.read_values(text, ["stored"], label)["stored"]
-    found = spice.read_optional(text, "tq")
-    delay = (found * 1e9 - t_clock) if found is not None else None
-    return Capture(stored, delay)
+    captures = []
+    for k in range(len(loads)):
+        stored = spice.read_values(text, [f"stored_{k}"], label)[f"stored_{k}"]
+        delays = []
+        for number in range(len(outputs)):
+            found = spice.read_optional(text, f"t{number}_{k}")
+            delays.append(found * 1e9 - t_clock if found is not None else None)
+        captures.append(Capture(stored, *delays))
+    return captures
 
 
-def captured(capture, scenario, vdd, nominal=None):
-    """The edge stored the expected level, crossing once, within the pushout of the nominal delay"""
+def captured(capture, scenario, vdd, reference=None, pushout=PUSHOUT, both=False):
+    """The edge stored the expected level and its output crossed once, within the pushout of the
+    reference capture's delay; with both, the inverted output's delay too"""
     level = capture.stored / vdd
     if scenario.expect and level < 0.9 or not scenario.expect and level > 0.1:
         return False
-    if capture.delay is None or capture.delay <= 0:
-        return False
-    return nominal is None or capture.delay <= PUSHOUT * nominal
+    pairs = [(capture.delay, reference.delay if reference else None)]
+    if both:
+        pairs.append((capture.other, reference.other if reference else None))
+    for delay, nominal in pairs:
+        if delay is None or delay <= 0:
+            return False
+        if nominal is not None and delay > pushout * nominal:
+            return False
+    return True
 
 
 def bisect(passes, good, bad, steps=BISECTION_STEPS):
@@ -427,8 +456,8 @@ def constraint_table(runner, corner, cell, subckt_text, kind, rising, settings):
                                 data_slew=data_slew, clock_slew=clock_slew)
 
             far = 2.0 + ramp(data_slew) + ramp(clock_slew)
-            reference = capture_run(runner, corner, cell, subckt_text, f"{kind}_{edge}_{i}{j}_nominal",
-                                    scenario(far))
+            reference, = capture_run(runner, corner, cell, subckt_text, f"{kind}_{edge}_{i}{j}_nominal",
+                                     scenario(far))
             if not captured(reference, scenario(far), vdd):
                 raise CharacteriseError(f"{where}: the flop does not store with D {far:.3g} ns away")
             runs = [0]
@@ -436,8 +465,8 @@ def constraint_table(runner, corner, cell, subckt_text, kind, rising, settings):
             def passes(offset):
                 runs[0] += 1
                 test = scenario(offset)
-                result = capture_run(runner, corner, cell, subckt_text, f"{kind}_{edge}_{i}{j}_{runs[0]}", test)
-                return captured(result, test, vdd, reference.delay)
+                result, = capture_run(runner, corner, cell, subckt_text, f"{kind}_{edge}_{i}{j}_{runs[0]}", test)
+                return captured(result, test, vdd, reference)
 
             previous = neighbour(values, i, j)
             if previous is None:
@@ -451,9 +480,11 @@ def constraint_table(runner, corner, cell, subckt_text, kind, rising, settings):
 
 
 def width_table(runner, corner, cell, subckt_text, phase, settings):
-    """Least high or low CLK pulse (50 % to 50 %) after which the flop still stores, over CLK slews:
-    the larger of the widths for storing 1 and for storing 0"""
+    """Least high or low CLK pulse (50 % to 50 %) after which the flop stores with both outputs within
+    PULSE_PUSHOUT of their settled delays, over CLK slews: the larger of the widths for storing 1 and
+    for storing 0. A high pulse is judged at each pair of PULSE_LOADS, a low one at the light load."""
     vdd = spice.corner(corner).vdd
+    loads = PULSE_LOADS if phase == "high" else ((FF_LOAD, FF_LOAD),)
     widths = []
     for i, clock_slew in enumerate(settings.constraint_slews):
         found = {}
@@ -466,16 +497,17 @@ def width_table(runner, corner, cell, subckt_text, phase, settings):
 
             wide = 2.0 + 2 * ramp(clock_slew)
             name = f"width_{phase}_{stored}_{i}"
-            reference = capture_run(runner, corner, cell, subckt_text, f"{name}_nominal", scenario(wide))
-            if not captured(reference, scenario(wide), vdd):
+            references = capture_run(runner, corner, cell, subckt_text, f"{name}_nominal", scenario(wide), loads)
+            if not all(captured(reference, scenario(wide), vdd, both=True) for reference in references):
                 raise CharacteriseError(f"{where}: the flop does not store with a {wide:.3g} ns pulse")
             runs = [0]
 
-            def passes(width, scenario=scenario, name=name, reference=reference):
+            def passes(width, scenario=scenario, name=name, references=references):
                 runs[0] += 1
                 test = scenario(width)
-                result = capture_run(runner, corner, cell, subckt_text, f"{name}_{runs[0]}", test)
-                return captured(result, test, vdd, reference.delay)
+                results = capture_run(runner, corner, cell, subckt_text, f"{name}_{runs[0]}", test, loads)
+                return all(captured(result, test, vdd, reference, PULSE_PUSHOUT, both=True)
+                           for result, reference in zip(results, references))
 
             if found:
                 centre, span = max(found.values()), NEIGHBOUR_SPAN_NS
