@@ -123,6 +123,29 @@ unless Q and QN sit within 10 % of the state's rails. ``cell_leakage_power`` is
 the mean over the states. The standby study, which also holds a disabled
 output at each rail, is doc/leakage.rst.
 
+Benches of the tables' accuracy
+-------------------------------
+
+Two command benches of signoff/leakmux.toml test what the sign-off's own
+re-simulation of the tables does not reach.
+
+``saff_history`` (``src/leakmux/history.py``) measures clock to Q and clock to
+QN of the extracted lm_saff_1, with the tested output loaded and the other
+open, on the first edge from the DC operating point with CLK low, D at the new
+level and the flop holding the other (every load, at the CLK slews of the
+constraint tables), after 10 us with CLK low, and after the block's low phase
+(half of prbs_clock_ns), both at 0.0966 ns and 7.8 fF. Each run has a largest
+step of 2 ps, and the long stop runs on a coarse step with breakpoints every
+2 ps around the edge. It prints every point and ``history_error_pct``, the
+largest difference from the table among the points that are more than 5 %
+and 2 ps off (0 where none is).
+
+``char_step`` (``src/leakmux/steps.py``) runs lm_mux2_1's S to X arc at 2.5074 ns
+and 1 fF with A0 = 1 and A1 = 0, where X rises in some 40 ps at the end of a
+window of more than 5 ns, with a largest step of 2 ps, and prints
+``step_error_ps``, the larger difference of the delay and the transition from
+the Liberty.
+
 Run count and time
 ------------------
 

@@ -636,21 +636,18 @@ def subckt_nodes(subckt_text, ports):
     return nodes
 
 
-def leakage_flop(runner, corner, cell, subckt_text, state):
-    """A flop state set by a clocking transient, then solved as an operating point from its node
-    voltages; refused unless Q and QN sit at the state's rails. pW"""
+def state_nodes(runner, corner, cell, subckt_text, state, label):
+    """Every node voltage of a flop state set by a clocking transient: one CLK pulse stores IQ, then
+    CLK and D take the state's levels. Returns node names (as .nodeset takes them) and volts."""
     vdd = spice.corner(corner).vdd
     clock, data = cell.ff["clocked_on"], cell.ff["next_state"]
     stored = state["IQ"]
-    label = f"{cell.name}/{corner}/leakage_" + "".join(f"{key}{value}" for key, value in state.items())
     fast = ramp(FAST_SLEW_NS)
     preset_rise = LEAD_NS + fast
     preset_fall = preset_rise + PRESET_NS
     settle = preset_fall + 1.0
     stop = settle + 3.0
     nodes = subckt_nodes(subckt_text, cell.ports)
-
-    # set the state
     deck = Deck(f"{cell.name} state", corner, cell, subckt_text)
     deck.add(f".param fast={fast}n")
     # with CLK high the preset edge stores the state and CLK stays high while D moves
@@ -666,12 +663,22 @@ def leakage_flop(runner, corner, cell, subckt_text, state):
         names.append(f"n_{k}")
     deck.prints(*names)
     values = spice.read_values(runner.run(label.replace("/", "_") + "_set", deck.text()), names, label)
+    return all_nodes, [values[name] for name in names]
+
+
+def leakage_flop(runner, corner, cell, subckt_text, state):
+    """A flop state set by a clocking transient, then solved as an operating point from its node
+    voltages; refused unless Q and QN sit at the state's rails. pW"""
+    vdd = spice.corner(corner).vdd
+    stored = state["IQ"]
+    label = f"{cell.name}/{corner}/leakage_" + "".join(f"{key}{value}" for key, value in state.items())
+    all_nodes, volts = state_nodes(runner, corner, cell, subckt_text, state, label)
 
     # solve the operating point from there
     deck = Deck(f"{cell.name} state point", corner, cell, subckt_text)
     for pin in cell.inputs:
         deck.level(pin, state[pin])
-    deck.add(".nodeset " + " ".join(f"v({node})={values[name]:.6g}" for node, name in zip(all_nodes, names)))
+    deck.add(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in zip(all_nodes, volts)))
     deck.control.append("op")
     deck.control.append(f"let power = {power_expression(vdd, cell.inputs)}")
     outputs = {pin: f"out_{pin.lower()}" for pin in cell.outputs}
@@ -682,9 +689,8 @@ def leakage_flop(runner, corner, cell, subckt_text, state):
                                ["power", *outputs.values()], label)
     for pin, name in outputs.items():
         level = stored if cell.functions[pin].text.strip() == "IQ" else 1 - stored
-        volts = result[name]
-        if abs(volts - level * vdd) > 0.1 * vdd:
-            raise CharacteriseError(f"{label}: {pin} sits at {volts:.3f} V in the operating point, "
+        if abs(result[name] - level * vdd) > 0.1 * vdd:
+            raise CharacteriseError(f"{label}: {pin} sits at {result[name]:.3f} V in the operating point, "
                                     f"not within 10 % of {level * vdd:.2f} V")
     return result["power"] * 1e12
 
