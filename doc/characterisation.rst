@@ -48,9 +48,15 @@ each sense, each with its ``when``.
 
 Each table is one ngspice process, which steps through its 36 points with
 ``alterparam``. The window of a point follows from its own slew and load (the
-ramp, 1 ns, and 16 ns for each pF), and its largest time step is a 500th of
-that window. Gear integration is used, because the trapezoidal rule rings in
-the supply current. Every measure is printed and read back, and a missing or
+ramp, 1 ns, and 16 ns for each pF). Its largest time step is the least of an
+800th of the window, a 20th of the output's edge and a 20th of the input ramp,
+so that a fast output edge at the end of a long window is still resolved. The
+output's 20-80 % time is not known before the run, so it is taken as 18 ps
+and 3 ns for each pF, below that of every output of the library at tt (a ramp
+shorter than 18 ps counts as 18 ps). Every point of lm_mux2_1's S to X table
+agrees within 0.26 ps with the same table run on a quarter of these steps
+(tests/test_char.py). Gear integration is used, because the trapezoidal rule
+rings in the supply current. Every measure is printed and read back, and a missing or
 non-finite value fails the run, naming the cell, corner, table and measure.
 
 Three-state outputs
@@ -73,7 +79,12 @@ Flip-flop
 
 Clock to Q and clock to QN are taken from one run that stores 1 and then 0,
 with the tested output loaded and the other left open, as the sign-off measures
-them. The outputs are driven by inverters from a latch that carries no external
+them. Each measured edge comes about 1 ns after the falling edge of the clock
+pulse before it, so the tables hold for a running clock. The first edge after
+a stop is slower, because the nodes between the sense stage's pull-downs, its
+input devices and its foot float while CLK is low and charge towards VDD: the
+saff_history bench below finds it up to 12.5 % slower than the tables at ss,
+which signoff/pending lists. The outputs are driven by inverters from a latch that carries no external
 load, so a load on one output barely changes the other's delay. The clock pulse
 before each measured edge lasts until the output has settled, because the
 leakage current is read over the quiet end of that pulse.
@@ -142,17 +153,20 @@ and 2 ps off (0 where none is).
 
 ``char_step`` (``src/leakmux/steps.py``) runs lm_mux2_1's S to X arc at 2.5074 ns
 and 1 fF with A0 = 1 and A1 = 0, where X rises in some 40 ps at the end of a
-window of more than 5 ns, with a largest step of 2 ps, and prints
-``step_error_ps``, the larger difference of the delay and the transition from
-the Liberty.
+window of more than 5 ns, with a largest step of 2 ps. S first rises and then
+falls one window later, as the characteriser runs each point, because the
+delay after a DC start differs by up to 1.4 ps. It prints ``step_error_ps``,
+the larger difference of the delay and the transition from the Liberty.
 
 Run count and time
 ------------------
 
 The characteriser prints its ngspice run count and CPU time for each cell and
 corner. Most of the time goes into the flip-flop's constraint and pulse-width
-searches, which are chains of short runs. On commit d584213, held to two cores
-with ``taskset -c 0,1`` and run with ``--jobs 2``, both corners took 1,184
-ngspice runs, 937 CPU-s and 472 s (the budget is 1,200 CPU-s and 10 minutes
-on two cores), and lm_saff_1 took 807 CPU-s of it. The Liberty it wrote was
-byte for byte the committed one.
+searches, which are chains of short runs, and the largest steps that follow the
+output edge make the delay tables about twice as costly as a 500th of the window
+did. On the work tree of the commit that brought in those steps, held to two
+cores with ``taskset -c 0,1`` and run with ``--jobs 2``, both corners took
+1,180 ngspice runs, 1,651 CPU-s and 857 s, against the budget of 1,200 CPU-s and
+10 minutes on two cores (signoff/pending lists the miss), and lm_saff_1 took
+1,045 CPU-s of it. The Liberty it wrote was byte for byte the committed one.

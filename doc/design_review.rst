@@ -475,7 +475,8 @@ helpers, each with no part in the circuit under review, simulated its schematic
 at tt and ss with the kit's models, the schematic bench, the pulse bench and
 decks of their own: the first the symmetric latch on inner nodes, the second
 the NAND latch that was built. Neither simulated the extracted layout. Row 22 is
-the fault that the repair mends.
+the fault that the repair mends, and row 25 a fault of the tables' accuracy
+found after it.
 
 .. list-table::
    :header-rows: 1
@@ -501,3 +502,8 @@ the fault that the repair mends.
      - medium
      - A high pulse is judged on three instances in one run, with 6.5 fF on both outputs and 23.4 fF and 64.8 fF on them in both orders.
      - The pulse bench runs every load of the delay index on both outputs (largest delay difference 4.6 % at tt and ss on the built cell).
+   * - 25
+     - Tables missed re-simulation: the largest step followed the window, so lm_mux2_1's S to X transition at 2.5074 ns and 1 fF was 2.1 ps over a 2 ps run; lm_saff_1 after a stopped clock was 12.5 % over its tables.
+     - low
+     - The largest step follows the output edge and the input ramp. The flop's history miss stays listed.
+     - char_step row (0.07 ps); tests/test_char.py (a whole table against quarter steps); saff_history row, on signoff/pending.

@@ -79,7 +79,7 @@ clock-to-Q alone.
 
 The timing bench also fails on any clock pulse width, slew or capacitance
 violation, and prints the least pulse width slack. The narrowest margin is the
-low phase of the clock at lm_saff_1, which precharges the sense stage: 0.357 ns
+low phase of the clock at lm_saff_1, which precharges the sense stage: 0.356 ns
 is needed against 0.498 ns at tt, and 0.571 ns against 0.797 ns at ss.
 
 Build
@@ -137,7 +137,7 @@ figure                                 tt (1.0 ns)     ss (1.6 ns)
 =====================================  ==============  ==============
 worst setup slack                      0.121 ns        0.178 ns
 worst hold slack                       0.079 ns        0.133 ns
-least clock pulse width slack (low)    0.141 ns        0.226 ns
+least clock pulse width slack (low)    0.142 ns        0.227 ns
 prbs7 bench: period of out_p           127 clocks      127 clocks
 prbs7 bench: mismatched bits           0               0
 prbs7 bench: CPU time, three seeds     290 s           393 s

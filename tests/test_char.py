@@ -483,3 +483,39 @@ def test_energy_holds_when_the_window_grows(einvn_arc, default_table):
                 print(f"{edge} energy at {WINDOW_SLEWS[i]} ns, {WINDOW_LOADS[j]} pF: {before:.5f} pJ, "
                       f"{after:.5f} pJ in a longer window")
                 assert after == pytest.approx(before, rel=0.03, abs=1e-4), (edge, i, j)
+
+
+# largest time step
+
+def test_largest_step_takes_the_least_of_its_three_terms():
+    # a slow ramp into the least load: the output edge, (0.018 + 0.003) ns / 20
+    assert decks.largest_step(2.5074, 0.001, decks.window(2.5074, 0.001)) == pytest.approx(0.00105)
+    # a fast ramp into the largest load: the input ramp, 0.031 ns / 20
+    assert decks.largest_step(0.0186, 0.3, decks.window(0.0186, 0.3)) == pytest.approx(0.00155)
+    # a mid ramp into the largest load: the window, 7.1 ns / 800
+    assert decks.largest_step(1.263, 0.3, decks.window(1.263, 0.3)) == pytest.approx(
+        decks.window(1.263, 0.3) / decks.STEPS)
+
+
+def test_table_agrees_with_a_finer_step(tmp_path, monkeypatch):
+    """lm_mux2_1's S to X table with A0 = 1 and A1 = 0 at tt, every point, against the same table with
+    every largest step a quarter as long: within 0.5 ps, a quarter of the 2 ps that the arcs allow"""
+    path = spice.EXTRACTED / "lm_mux2_1.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make liberty", pytrace=False)
+    text, ports = spice.subckt(path, "lm_mux2_1")
+    cell = describe("lm_mux2_1", ports)
+    arc = next(arc for arc in cell.arcs if arc.pin == "S" and arc.when == "A0&!A1")
+    runner = spice.Runner(tmp_path)
+    coarse = measure.logic_table(runner, "tt", cell, text, arc, arc.states[0], Settings())
+    step = measure.largest_step
+    monkeypatch.setattr(measure, "largest_step", lambda slew, load, span: step(slew, load, span) / 4)
+    fine = measure.logic_table(runner, "tt", cell, text, arc, arc.states[0], Settings())
+    worst = 0.0
+    for kind in ("delay", "slew"):
+        for edge, rows in getattr(coarse, kind).items():
+            for row, fine_row in zip(rows, getattr(fine, kind)[edge]):
+                for value, fine_value in zip(row, fine_row):
+                    worst = max(worst, abs(value - fine_value) * 1000)
+    print(f"largest difference {worst:.3f} ps over {len(rows) * len(row) * 4} figures")
+    assert worst <= 0.5

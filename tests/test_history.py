@@ -64,17 +64,6 @@ def test_rising_follows_the_function():
     assert history.rising(cell, "QN", 0) and not history.rising(cell, "QN", 1)
 
 
-def test_locked_phase_and_a_garbled_limits_file(tmp_path):
-    assert history.locked_phase("ss") == pytest.approx(0.8)
-    limits = tmp_path / "limits.toml"
-    limits.write_text("[[corner]\n")
-    with pytest.raises(history.HistoryError, match="cannot read"):
-        history.locked_phase("ss", limits)
-    limits.write_text('[[corner]]\nname = "tt"\n')
-    with pytest.raises(history.HistoryError, match="no corner nokit"):
-        history.locked_phase("nokit", limits)
-
-
 def test_step_table_figures_pick_the_arc_of_the_when(tmp_path):
     assert steps.table_figures(MUX, steps.POINT) == ("rise", 0.51, 0.0384)
     other = steps.Point("S", False, "!A0&A1", {"A0": 0, "A1": 1}, "X", False, 2.5074, 0.001)

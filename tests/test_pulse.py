@@ -198,19 +198,27 @@ def test_outcome_reads_a_transition_or_its_lower_bound():
     assert still.transition is None
 
 
-def test_locked_phase_is_half_the_block_clock(tmp_path):
-    assert pulse.locked_phase("tt") == pytest.approx(0.5)
-    assert pulse.locked_phase("ss") == pytest.approx(0.8)
+def test_block_phase_is_half_the_block_clock(tmp_path):
+    assert spice.block_phase("tt", {}) == pytest.approx(0.5)
+    assert spice.block_phase("ss", {}) == pytest.approx(0.8)
+    assert spice.block_phase("ss", {"SIGNOFF_PRBS_CLOCK_NS": "2.0"}) == pytest.approx(1.0)
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "ss"\nvdd = 1.08\n')
-    with pytest.raises(pulse.PulseError, match="no prbs_clock_ns"):
-        pulse.locked_phase("ss", limits)
-    with pytest.raises(pulse.PulseError, match="has no corner nokit"):
-        pulse.locked_phase("nokit", limits)
+    with pytest.raises(spice.SpiceError, match="no prbs_clock_ns"):
+        spice.block_phase("ss", {}, limits)
+    with pytest.raises(spice.SpiceError, match="has no corner nokit"):
+        spice.block_phase("nokit", {}, limits)
     limits.write_text("[[corner]\n")
-    with pytest.raises(pulse.PulseError, match="cannot read"):
-        pulse.locked_phase("ss", limits)
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.block_phase("ss", {}, limits)
 
+
+def test_signoff_corner_must_match():
+    assert spice.check_signoff_corner("ss", {"SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125"}).vdd == 1.08
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_TEMP is 25"):
+        spice.check_signoff_corner("ss", {"SIGNOFF_TEMP": "25"})
+    with pytest.raises(spice.SpiceError, match="unknown corner 'nokit'"):
+        spice.check_signoff_corner("nokit", {})
 
 def test_main_refuses_a_missing_netlist_and_a_wrong_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

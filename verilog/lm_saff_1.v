@@ -21,7 +21,7 @@ module lm_saff_1 (CLK, D, Q, QN);
 
   // delays and limits from Liberty, each inside its tables' range at every corner
   specify
-    (posedge CLK => (Q +: D)) = (0.390, 0.355);
+    (posedge CLK => (Q +: D)) = (0.391, 0.355);
     (posedge CLK => (QN -: D)) = (0.480, 0.288);
     $setuphold(posedge CLK, posedge D, -0.025, 0.147);
     $setuphold(posedge CLK, negedge D, 0.002, 0.156);

@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,6 @@ from leakmux.char.decks import FAST_SLEW_NS, LEAD_NS, PRESET_NS, Deck, Edge, net
 from leakmux.char.describe import describe
 
 CELL = "lm_saff_1"
-LIMITS = ROOT / "signoff" / "leakmux.limits.toml"
 SLEWS = (0.0186, 0.0966, 0.6408)
 STOP_NS = 10000.0
 # the point of the long-stop and running-clock cases
@@ -141,21 +139,6 @@ def low_run(runner, corner, cell, subckt_text, output, store, low_ns, history):
     return values["delay"] * 1e9
 
 
-def locked_phase(corner_name, limits=LIMITS):
-    """Half the corner's prbs_clock_ns from the locked limits: the low phase of the block's clock"""
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise HistoryError(f"cannot read the corners from {limits}: {error}") from None
-    for corner in table.get("corner", []):
-        if corner.get("name") == corner_name:
-            clock = corner.get("params", {}).get("prbs_clock_ns")
-            if clock is None:
-                raise HistoryError(f"{limits}: corner {corner_name} has no prbs_clock_ns")
-            return float(clock) / 2
-    raise HistoryError(f"{limits} has no corner {corner_name}")
-
-
 def worst(points):
     """The largest error of the points that miss the tables' tolerance, %, or 0 where none does"""
     missing = [abs(point.error_pct) for point in points if point.misses()]
@@ -234,16 +217,11 @@ def main(argv=None):
 
     environment = os.environ
     try:
-        corner = spice.corner(args.corner)
-        for key, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
-            if environment.get(key) and abs(float(environment[key]) - value) > 1e-6:
-                raise HistoryError(f"corner {args.corner} has {key[8:].lower()} {value:g}, "
-                                   f"but {key} is {environment[key]}")
+        corner = spice.check_signoff_corner(args.corner, environment)
         folder = Path(args.folder or environment.get("SIGNOFF_DIR") or ROOT / "build" / "history" / args.corner)
         liberty_path = Path(args.liberty) if args.liberty else ROOT / "build" / "lib" / corner.lib
         netlist = Path(args.netlist or environment.get("SIGNOFF_NETLIST") or spice.EXTRACTED / f"{CELL}.spice")
-        phase = float(environment["SIGNOFF_PRBS_CLOCK_NS"]) / 2 if environment.get("SIGNOFF_PRBS_CLOCK_NS") \
-            else locked_phase(args.corner)
+        phase = spice.block_phase(args.corner, environment)
         run(args.corner, folder, liberty_path, netlist, phase, args.jobs)
     except (HistoryError, spice.SpiceError, liberty.LibertyError, measure.CharacteriseError, ValueError) as error:
         print(f"history: {error}", file=sys.stderr)

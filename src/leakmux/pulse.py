@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -13,7 +12,6 @@ from leakmux import ROOT, liberty, spice
 from leakmux.char.decks import Edge, net, pwl, ramp
 
 CELL = "lm_saff_1"
-LIMITS = ROOT / "signoff" / "leakmux.limits.toml"
 LIGHT_LOAD = 0.001          # pF, on the output that is not loaded heavily
 CLOCK_RESISTANCE = 10.0     # ohm, between the CLK ramp and the pin
 DATA_SLEW = 0.0966          # ns
@@ -267,21 +265,6 @@ def tally(results, twins, tables, vdd):
 
 # bench
 
-def locked_phase(corner_name, limits=LIMITS):
-    """Half the corner's prbs_clock_ns from the locked limits"""
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PulseError(f"cannot read the corners from {limits}: {error}") from None
-    for corner in table.get("corner", []):
-        if corner.get("name") == corner_name:
-            clock = corner.get("params", {}).get("prbs_clock_ns")
-            if clock is None:
-                raise PulseError(f"{limits}: corner {corner_name} has no prbs_clock_ns")
-            return float(clock) / 2
-    raise PulseError(f"{limits} has no corner {corner_name}")
-
-
 def run(corner_name, folder, liberty_path, netlist_path, header_path=None, phase=None, jobs=2):
     started = time.process_time()
     corner = spice.corner(corner_name)
@@ -298,7 +281,7 @@ def run(corner_name, folder, liberty_path, netlist_path, header_path=None, phase
             raise PulseError(f"{netlist_path}: {CELL} has no port {port}")
     widths, capacitance, tables = flop_figures(liberty_path)
     if phase is None:
-        phase = locked_phase(corner_name)
+        phase = spice.block_phase(corner_name, {})
     todo = cases(widths, capacitance, phase, tables["rise_transition"].index_2)
     print(f"pulse bench at {corner_name}: {vdd:g} V, {corner.temp:g} C; {len(todo)} cases on {netlist_path} "
           f"with {liberty_path}, runs in {folder}", flush=True)
@@ -343,17 +326,11 @@ def main(argv=None):
 
     environment = os.environ
     try:
-        corner = spice.corner(args.corner)
+        corner = spice.check_signoff_corner(args.corner, environment)
         folder = Path(args.folder or environment.get("SIGNOFF_DIR") or ROOT / "build" / "pulse" / args.corner)
         liberty_path = Path(args.liberty) if args.liberty else ROOT / "build" / "lib" / corner.lib
         netlist = Path(args.netlist or environment.get("SIGNOFF_NETLIST") or spice.EXTRACTED / f"{CELL}.spice")
-        for key, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
-            if environment.get(key) and abs(float(environment[key]) - value) > 1e-6:
-                raise PulseError(f"corner {args.corner} has {key[8:].lower()} {value:g}, "
-                                 f"but {key} is {environment[key]}")
-        phase = args.phase
-        if phase is None and environment.get("SIGNOFF_PRBS_CLOCK_NS"):
-            phase = float(environment["SIGNOFF_PRBS_CLOCK_NS"]) / 2
+        phase = args.phase if args.phase is not None else spice.block_phase(args.corner, environment)
         run(args.corner, folder, liberty_path, netlist, environment.get("SIGNOFF_HEADER"), phase, args.jobs)
     except (PulseError, spice.SpiceError, liberty.LibertyError, ValueError) as error:
         print(f"pulse: {error}", file=sys.stderr)

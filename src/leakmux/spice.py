@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import threading
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from leakmux import ROOT
 
 KIT = "ihp-sg13g2"
 EXTRACTED = ROOT / "build" / "extracted"
+LIMITS = ROOT / "signoff" / "leakmux.limits.toml"
 
 
 class SpiceError(RuntimeError):
@@ -43,6 +45,33 @@ def corner(name):
     if name not in CORNERS:
         raise SpiceError(f"unknown corner {name!r}; the corners are {', '.join(CORNERS)}")
     return CORNERS[name]
+
+
+def check_signoff_corner(name, environment):
+    """A command bench's corner against the supply and temperature that signoff gives it"""
+    found = corner(name)
+    for key, value in (("SIGNOFF_VDD", found.vdd), ("SIGNOFF_TEMP", found.temp)):
+        if environment.get(key) and abs(float(environment[key]) - value) > 1e-6:
+            raise SpiceError(f"corner {name} has {key[8:].lower()} {value:g}, but {key} is {environment[key]}")
+    return found
+
+
+def block_phase(name, environment, limits=LIMITS):
+    """Half the corner's prbs_clock_ns, the high or low phase of the block's clock: signoff's parameter,
+    else the locked limits'"""
+    if environment.get("SIGNOFF_PRBS_CLOCK_NS"):
+        return float(environment["SIGNOFF_PRBS_CLOCK_NS"]) / 2
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners from {limits}: {error}") from None
+    for entry in table.get("corner", []):
+        if entry.get("name") == name:
+            clock = entry.get("params", {}).get("prbs_clock_ns")
+            if clock is None:
+                raise SpiceError(f"{limits}: corner {name} has no prbs_clock_ns")
+            return float(clock) / 2
+    raise SpiceError(f"{limits} has no corner {name}")
 
 
 # kit files

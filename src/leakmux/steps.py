@@ -69,8 +69,11 @@ def simulate(runner, corner, cell, subckt_text, point, edge, step=STEP_NS):
     """The point's delay and transition (ns) with the given largest step"""
     vdd = spice.corner(corner).vdd
     r = ramp(point.slew)
-    t1 = LEAD_NS + r / 2
-    end = t1 + window(point.slew, point.load)
+    # the point's edge comes one window after the opposite edge, as the characteriser runs each point
+    span = window(point.slew, point.load)
+    t0 = LEAD_NS + r / 2
+    t1 = t0 + span
+    end = t1 + span
     label = f"{cell.name}/{corner}/step_{step * 1000:g}ps"
     failed = None
     # at steps of a few ps ngspice can stop on 'timestep too small' just before the end of the run, so
@@ -78,8 +81,9 @@ def simulate(runner, corner, cell, subckt_text, point, edge, step=STEP_NS):
     for share in END_SHARES:
         deck = Deck(f"{cell.name} {point.pin} to {point.output} at {step * 1000:g} ps", corner, cell, subckt_text)
         level = 0.0 if point.rising else vdd
-        deck.add(f"vin_{point.pin.lower()} {point.pin.lower()} 0 PWL(0 {level} {t1 - r / 2:.6g}n {level} "
-                 f"{t1 + r / 2:.6g}n {vdd - level})")
+        deck.add(f"vin_{point.pin.lower()} {point.pin.lower()} 0 PWL(0 {vdd - level} {t0 - r / 2:.6g}n "
+                 f"{vdd - level} {t0 + r / 2:.6g}n {level} {t1 - r / 2:.6g}n {level} {t1 + r / 2:.6g}n "
+                 f"{vdd - level})")
         for pin, value in point.levels.items():
             deck.level(pin, value)
         deck.add(f"cload {point.output.lower()} 0 {point.load}p")
@@ -136,11 +140,7 @@ def main(argv=None):
 
     environment = os.environ
     try:
-        corner = spice.corner(args.corner)
-        for key, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
-            if environment.get(key) and abs(float(environment[key]) - value) > 1e-6:
-                raise StepError(f"corner {args.corner} has {key[8:].lower()} {value:g}, "
-                                f"but {key} is {environment[key]}")
+        corner = spice.check_signoff_corner(args.corner, environment)
         folder = Path(args.folder or environment.get("SIGNOFF_DIR") or ROOT / "build" / "steps" / args.corner)
         liberty_path = Path(args.liberty) if args.liberty else ROOT / "build" / "lib" / corner.lib
         netlist = Path(args.netlist or environment.get("SIGNOFF_NETLIST") or spice.EXTRACTED / f"{CELL}.spice")

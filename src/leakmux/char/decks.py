@@ -10,8 +10,14 @@ DELAY_PCT = 50
 SLEW_LOW_PCT = 20
 SLEW_HIGH_PCT = 80
 
-# largest time step of a table point: its window over this count
-STEPS = 500
+# largest time step of a table point: the least of its window over STEPS, its output edge over
+# EDGE_STEPS and its input ramp over RAMP_STEPS. The output's 20-80 % time is not known before the
+# run, so it is taken as EDGE_NS + EDGE_NS_PER_PF * load, below every output of the library at tt.
+STEPS = 800
+EDGE_NS = 0.018
+EDGE_NS_PER_PF = 3.0
+EDGE_STEPS = 20
+RAMP_STEPS = 20
 LEAD_NS = 0.2
 # settling after an input ramp ends: fixed part and part per pF of load
 SETTLE_NS = 1.0
@@ -29,6 +35,13 @@ def ramp(slew):
 def window(slew, load, settle_ns=SETTLE_NS, settle_per_pf=SETTLE_NS_PER_PF):
     """Time one edge takes in a deck: its ramp and the output's settling at the load"""
     return ramp(slew) + settle_ns + settle_per_pf * load
+
+
+def largest_step(slew, load, span):
+    """Largest time step of a table point (ns), which must resolve the output edge and the input ramp
+    as well as the window"""
+    edge = EDGE_NS + EDGE_NS_PER_PF * load
+    return min(span / STEPS, edge / EDGE_STEPS, max(ramp(slew), EDGE_NS) / RAMP_STEPS)
 
 
 @dataclass

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from leakmux import spice
 from leakmux.char.decks import (FAST_SLEW_NS, LEAD_NS, PRESET_NS, SETTLE_NS, SETTLE_NS_PER_PF, STEPS, Deck, Edge,
-                                net, ramp, source, window)
+                                largest_step, net, ramp, source, window)
 
 SLEWS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0078, 0.0234, 0.0648, 0.18, 0.3]
@@ -145,7 +145,7 @@ def logic_table(runner, corner, cell, subckt_text, arc, state, settings):
             t1, t2, stop, span = point_times(slew, load, settings)
             r = ramp(slew)
             deck.alter(r=r * 1e-9, load=load * 1e-12, t1=t1 * 1e-9, t2=t2 * 1e-9)
-            deck.tran(stop, span / STEPS)
+            deck.tran(stop, largest_step(slew, load, span))
             starts[k] = {1: t1 - r / 2 - 0.01, 2: t2 - r / 2 - 0.01}
             ends[k] = {1: starts[k][2], 2: stop}
             names += measure_edges(deck, k, edges, arc.pin, pin_rising, arc.output, starts[k], ends[k],
@@ -180,7 +180,8 @@ def disable_table(runner, corner, cell, subckt_text, arc, state, settings):
         t2 = t1 + r + 1.0
         stop = t2 + r / 2 + 1.0
         deck.alter(r=r * 1e-9, t1=t1 * 1e-9, t2=t2 * 1e-9)
-        deck.tran(stop, (stop - t2 + r) / STEPS)
+        # the held output takes no charge, so the current's fall is as fast as the least load's edge
+        deck.tran(stop, largest_step(slew, 0.0, stop - t2 + r))
         deck.current(f"on_{i}", "vhold", t2 - r / 2 - 0.3, t2 - r / 2 - 0.01)
         deck.control += [f"let off_{i} = {DISABLE_SHARE}*on_{i}", f"let high_{i} = 0.8*on_{i}",
                          f"let low_{i} = 0.2*on_{i}"]
@@ -287,7 +288,7 @@ def flop_table(runner, corner, cell, subckt_text, arc, settings):
             r = ramp(slew)
             deck.alter(r=r * 1e-9, load=load * 1e-12,
                        **{name: value * 1e-9 for name, value in times.items() if name != "stop"})
-            deck.tran(times["stop"], span / STEPS)
+            deck.tran(times["stop"], largest_step(slew, load, span))
             starts[k] = {1: times["c1"] - r / 2 - 0.01, 3: times["c3"] - r / 2 - 0.01}
             ends[k] = {1: times["c1f"] - r / 2 - 0.01, 3: times["c3f"] - r / 2 - 0.01}
             # the end of the preset pulse is quiet; after CLK falls the sense stage draws tens of
