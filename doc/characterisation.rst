@@ -100,14 +100,15 @@ slew, once for storing 1 and once for storing 0, and the larger counts. A pulse
 passes when the flop stores and the delays of both Q and QN are within 5 % of
 their delays after a long pulse, the accuracy that the delay tables are held
 to. A pulse shorter than its ramps is cut to a triangle at the crossing of its
-two ramps. Q and QN each carry 6.5 fF in the setup, hold and pulse-width runs.
-The pulse bench of doc/saff.rst checks the least high pulses with 0.3 pF on the
-outputs.
+two ramps. Q and QN each carry 6.5 fF in the setup, hold and low-pulse runs. A
+high pulse is judged on three instances in one run, with 6.5 fF on both outputs
+and with 23.4 fF and 64.8 fF on them in both orders, because a short pulse
+delays an output most at mid-range loads. The pulse bench of doc/saff.rst checks
+the least high pulses at every load of the delay index and at 0.3 pF.
 
-The 10 % pushout gives a positive setup of about 0.09 to 0.15 ns at the
-second index point, where the schematic bench's pass or fail criterion gave a
-small negative one (doc/saff.rst). The hold times that follow from the same
-criterion are long (about 0.3 ns at tt and 0.4 ns at ss for a falling D).
+At 0.0966 ns on D and CLK, the committed Liberty gives a setup of -0.025 ns for
+a rising D and 0.002 ns for a falling D at tt, and -0.039 and 0.003 ns at ss.
+The hold for a falling D is 0.156 ns at tt and 0.216 ns at ss.
 
 Energy, capacitance and leakage
 -------------------------------
@@ -124,7 +125,9 @@ also carry the energy of that state. Pin capacitance is the charge that the
 input source gives on a rise and on a fall, over the swing, and the largest over
 that quiet state and every side state of the pin's arcs counts: a pass-gate
 input such as A of lm_xor2_1 draws almost three times as much on a fall with B
-high as in its quiet state.
+high as in its quiet state. This holds for rise_capacitance and
+fall_capacitance apart, and ``capacitance`` is their mean, as in the kit's
+Liberty: lm_xor2_1's A has 8.5 fF, with 11.5 fF on a fall, at tt.
 
 Leakage is the static power of every source, the supply and the sources that
 hold the inputs, at the operating point of each input vector, with a disabled
