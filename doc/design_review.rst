@@ -458,7 +458,7 @@ Liberty beyond a comparison with stored waveforms.
    * - 20
      - The hold slack comes from the SDC's earliest input arrival of 0.2 of the period: it reads 0.080, 0.120 and 0.160 ns at clocks of 1.0, 1.2 and 1.4 ns, and with no input delay it is -0.120 ns at tt and -0.206 ns at ss.
      - low
-     - Not changed in the SDC. doc/prbs7.rst states the hold that the inputs need (0.12 ns at tt, 0.21 ns at ss), which a flip-flop of the library on the same clock meets.
+     - Not changed in the SDC. doc/prbs7.rst states the hold that the inputs need, which a flip-flop of the library on the same clock meets.
      - doc/prbs7.rst.
    * - 21
      - The prbs7 bench did not read out_n: a waveform with out_n stuck at 0.6 V, or equal to out_p, gave no mismatch.

@@ -72,9 +72,9 @@ The outputs carry 50 fF in the SDC, and inputs and outputs have 20 % of the
 period as external delay, for the earliest arrival as for the latest. The hold
 slack of the block counts on that earliest arrival, so the driver of load, seed,
 mode and oe_b must hold them after the clk edge at the port: with no input
-delay the worst hold slack is -0.120 ns at tt and -0.206 ns at ss (at the D pins
-of the retiming flop and the register), so 0.12 ns at tt and 0.21 ns at ss are
-needed. A flip-flop of the library on the same clock meets this with its
+delay the worst hold slack is -0.121 ns at tt and -0.187 ns at ss (at the D pin
+of the retiming flop, OpenSTA on the routed block of the figures below), so
+0.12 ns at tt and 0.19 ns at ss are needed. A flip-flop of the library on the same clock meets this with its
 clock-to-Q alone.
 
 The timing bench also fails on any clock pulse width, slew or capacitance

@@ -249,7 +249,8 @@ The pulse bench (``src/leakmux/pulse.py``, the command bench ``saff_pulse`` of
 signoff/leakmux.toml) runs the extracted cell at each corner at the built
 Liberty's least high pulse (min_pulse_width) for each CLK slew of its table,
 with the largest load that the Liberty allows (max_capacitance, 0.3 pF) on Q
-with 1 fF on QN, on QN with 1 fF on Q, and on both, storing 1 and 0. CLK is a
+with 1 fF on QN, on QN with 1 fF on Q, and on both, and with each load of the
+delay index between 1 fF and 0.3 pF on both, storing 1 and 0. CLK is a
 straight ramp of the table's slew through 10 ohm. A 10 ns high pulse stores
 the old level, D moves to the new level 0.75 ns before the tested edge, and the
 output levels are judged 30 ns after the tested pulse, so that a slow finish is

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from leakmux import ROOT, liberty, spice, history, steps
+from leakmux import history, liberty, spice, steps
 from leakmux.char.describe import describe
 
 CASES = Path(__file__).parent / "cases" / "history"

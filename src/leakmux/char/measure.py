@@ -1,6 +1,5 @@
 """Delay, slew, energy, capacitance, constraint and leakage runs"""
 
-import math
 from dataclasses import dataclass, field
 
 from leakmux import spice

@@ -61,7 +61,7 @@ The widths are those that `leakmux build` prints and writes into the LEF SIZE; e
 
 | path | contents |
 |---|---|
-| src/leakmux/ | the generator (rule table, layout, command line), the characteriser (char), the leakage bench, the Verilog writer (views) and the Liberty reader |
+| src/leakmux/ | the generator (rule table, layout, command line), the characteriser (char), the leakage bench, the flip-flop's pulse and clock-history benches, the characteriser's step bench, the Verilog writer (views) and the Liberty reader |
 | tech/sg13g2_rules.toml | the rule table, generated from the kit by tools/make_rules.py |
 | cells/ | the CDL netlist and generator call of each cell |
 | lef/ | the LEF of each cell |
