@@ -9,8 +9,8 @@ flip-flop: design and measurements", IEEE JSSC 35(6), 2000). The sense stage
 sets a NAND latch on inner nodes, and an inverter drives each output from it.
 The schematic is ``cells/lm_saff_1.cdl`` and the behavioural model is
 ``verilog/lm_saff_1.v``. The layout is generated from the stick diagram in
-``cells/lm_saff_1.py``: 15.36 um (32 sites, 58.06 um2) against 13.92 um (29 sites) for
-sg13g2_dfrbp_1, and it passes the drawn checks of ``signoff run``.
+``cells/lm_saff_1.py``: 15.36 um (32 sites, 58.06 um2) against 13.92 um (29
+sites) for sg13g2_dfrbp_1, and it passes the drawn checks of ``signoff run``.
 
 Operation
 ---------
@@ -39,8 +39,9 @@ No external load hangs on the latch, so it settles within the clock pulse at
 any output load, and each output edge is driven to the end by its inverter
 whether CLK is still high or not. Q and QN therefore switch at the rate of the
 Liberty's tables even when CLK falls while a loaded output is still moving. The
-price is an extra stage: the output that follows qn_latch (Q on a rising D, QN on
-a falling D) switches three stages after the sense stage, the other two.
+price is an extra stage: the output whose latch node switches second (Q when a 1
+is stored, QN when a 0 is stored) switches three stages after the sense stage,
+the other output two.
 
 The internal nodes between the cross-coupled NMOS, the input devices and the
 foot float while CLK is low and slowly charge towards VDD. The first edge after
