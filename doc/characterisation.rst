@@ -83,11 +83,12 @@ them. Each measured edge comes about 1 ns after the falling edge of the clock
 pulse before it, so the tables hold for a running clock. The first edge after
 a stop is slower, because the nodes between the sense stage's pull-downs, its
 input devices and its foot float while CLK is low and charge towards VDD: the
-saff_history bench below finds it up to 12.5 % slower than the tables at ss,
-which signoff/pending lists. The outputs are driven by inverters from a latch that carries no external
-load, so a load on one output barely changes the other's delay. The clock pulse
-before each measured edge lasts until the output has settled, because the
-leakage current is read over the quiet end of that pulse.
+saff_history bench below finds it up to 12.4 % slower than the tables at ss,
+which signoff/pending lists. The outputs are driven by inverters from a latch
+that carries no external load, so a load on one output barely changes the
+other's delay. The clock pulse before each measured edge lasts until the output
+has settled, because the leakage current is read over the quiet end of that
+pulse.
 
 Setup and hold are 3 by 3 tables over the D and CLK slews (0.0186, 0.0966 and
 0.6408 ns). A point passes when the edge stores the intended level and its
