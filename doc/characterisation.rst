@@ -80,11 +80,10 @@ Flip-flop
 Clock to Q and clock to QN are taken from one run that stores 1 and then 0,
 with the tested output loaded and the other left open, as the sign-off measures
 them. Each measured edge comes about 1 ns after the falling edge of the clock
-pulse before it, so the tables hold for a running clock. The first edge after
-a stop is slower, because the nodes between the sense stage's pull-downs, its
-input devices and its foot float while CLK is low and charge towards VDD: the
-saff_history bench below finds it up to 12.4 % slower than the tables at ss,
-which signoff/pending lists. The outputs are driven by inverters from a latch
+pulse before it, as on a running clock. Because the sense stage's inner nodes
+are precharged while CLK is low, the tables also hold for the first edge after
+a stop. The saff_history bench below finds that edge at most 2.3 % slower than
+the tables after a DC start and at most 4.0 % faster after 10 us with CLK low. The outputs are driven by inverters from a latch
 that carries no external load, so a load on one output barely changes the
 other's delay. The clock pulse before each measured edge lasts until the output
 has settled, because the leakage current is read over the quiet end of that
@@ -98,18 +97,20 @@ point is bracketed around zero and each later one around its neighbour.
 
 The minimum high and low pulse widths of CLK are found the same way at each CLK
 slew, once for storing 1 and once for storing 0, and the larger counts. A pulse
-passes when the flop stores and the delays of both Q and QN are within 5 % of
-their delays after a long pulse, the accuracy that the delay tables are held
-to. A pulse shorter than its ramps is cut to a triangle at the crossing of its
-two ramps. Q and QN each carry 6.5 fF in the setup, hold and low-pulse runs. A
-high pulse is judged on three instances in one run, with 6.5 fF on both outputs
-and with 23.4 fF and 64.8 fF on them in both orders, because a short pulse
-delays an output most at mid-range loads. The pulse bench of doc/saff.rst checks
-the least high pulses at every load of the delay index and at 0.3 pF.
+passes when the flop stores and the delays of both Q and QN are within 4 % of
+their delays after a long pulse. The delay tables are held to 5 %, and the
+other 1 % is left for loads and input times that the runs below do not judge. A
+pulse shorter than its ramps is cut to a triangle at the crossing of its two
+ramps. Q and QN each carry 6.5 fF in the setup, hold and low-pulse runs. A high
+pulse is judged on four instances in one run, with 6.5 fF on both outputs, with
+23.4 fF and 64.8 fF on them in both orders, and with 64.8 fF on both, because a
+short pulse delays an output most at mid-range loads. The pulse bench (lm_saff_1
+sense-amplifier flip-flop, Pulse bench) checks the least high pulses at every
+load of the delay index and at 0.3 pF.
 
-At 0.0966 ns on D and CLK, the committed Liberty gives a setup of -0.025 ns for
-a rising D and 0.002 ns for a falling D at tt, and -0.039 and 0.003 ns at ss.
-The hold for a falling D is 0.156 ns at tt and 0.216 ns at ss.
+At 0.0966 ns on D and CLK, the committed Liberty gives a setup of -0.040 ns for
+a rising D and 0.001 ns for a falling D at tt, and -0.059 and -0.007 ns at ss.
+The hold for a falling D is 0.171 ns at tt and 0.248 ns at ss.
 
 Energy, capacitance and leakage
 -------------------------------
@@ -150,10 +151,12 @@ open, on the first edge from the DC operating point with CLK low, D at the new
 level and the flop holding the other (every load, at the CLK slews of the
 constraint tables), after 10 us with CLK low, and after the block's low phase
 (half of prbs_clock_ns), both at 0.0966 ns and 7.8 fF. Each run has a largest
-step of 2 ps, and the long stop runs on a coarse step with breakpoints every
-2 ps around the edge. It prints every point and ``history_error_pct``, the
-largest difference from the table among the points that are more than 5 %
-and 2 ps off (0 where none is).
+step of 2 ps, and the long stop runs on a coarse step with breakpoints every 2
+ps around the edge. It prints every point and ``history_error_pct``, the
+largest difference from the table among the points that are more than 2 ps off
+(0 where none is), which its row holds to 5 %. On the committed Liberty it
+gives 4.0 % at tt (QN falling after 10 us low, 9.6 ps early) and 2.9 % at ss,
+with 16 ngspice runs and about 92 CPU-s a corner.
 
 ``char_step`` (``src/leakmux/steps.py``) runs lm_mux2_1's S to X arc at 2.5074 ns
 and 1 fF with A0 = 1 and A1 = 0, where X rises in some 40 ps at the end of a
@@ -169,8 +172,8 @@ The characteriser prints its ngspice run count and CPU time for each cell and
 corner. Most of the time goes into the flip-flop's constraint and pulse-width
 searches, which are chains of short runs, and the largest steps that follow the
 output edge make the delay tables about twice as costly as a 500th of the window
-did. On the work tree of the commit that brought in those steps, held to two
-cores with ``taskset -c 0,1`` and run with ``--jobs 2``, both corners took
-1,180 ngspice runs, 1,651 CPU-s and 857 s, against the budget of 1,200 CPU-s and
-10 minutes on two cores (signoff/pending lists the miss), and lm_saff_1 took
-1,045 CPU-s of it. The Liberty it wrote was byte for byte the committed one.
+did. On the work tree of the commit that brought in the precharged sense
+stage, held to two cores with ``taskset -c 0,1`` and run with ``--jobs 2``, both
+corners took 1,194 ngspice runs, 1,627 CPU-s and 878 s, against the budget of
+1,200 CPU-s and 10 minutes on two cores (signoff/pending lists the miss), and
+lm_saff_1 took 1,123 CPU-s of it.

@@ -495,15 +495,42 @@ found after it.
    * - 23
      - At the least high pulse found with Q alone within 10 % at 6.5 fF, the outputs ran up to 5.7 % (79 ps) late at 0.3 pF and up to 10 % late at 6.5 fF on the symmetric latch at ss, against tables held to 5 %.
      - medium
-     - A high or low pulse passes only when both Q and QN are within 5 % of their delays after a long pulse.
-     - tests/test_char.py (each output just inside and just past 5 %); the pulse bench's delay_error_pct against a 3 ns pulse at 0.3 pF.
+     - A high or low pulse passes only when both Q and QN are within 4 % of their delays after a long pulse.
+     - tests/test_char.py (each output just inside and just past 4 %); the pulse bench's delay_error_pct against a 3 ns pulse at 0.3 pF.
    * - 24
      - With that rule at 6.5 fF alone, the NAND latch's Q fell 13 to 15 % late at 23.4 and 64.8 fF at ss (slew 0.0186 ns), because reset_bar precharges before q_latch has fallen and qn_latch stalls near 1.0 V.
      - medium
-     - A high pulse is judged on three instances in one run, with 6.5 fF on both outputs and 23.4 fF and 64.8 fF on them in both orders.
-     - The pulse bench runs every load of the delay index on both outputs (largest delay difference 4.6 % at tt and ss on the built cell).
+     - A high pulse is judged on four instances in one run, with 6.5 fF on both outputs, 23.4 fF and 64.8 fF on them in both orders, and 64.8 fF on both.
+     - The pulse bench runs every load of the delay index on both outputs (largest delay difference 4.1 % at tt and 4.0 % at ss on the built cell).
    * - 25
      - Tables missed re-simulation: the largest step followed the window, so lm_mux2_1's S to X transition at 2.5074 ns and 1 fF was 2.1 ps over a 2 ps run; lm_saff_1 after a stopped clock was 12.5 % over its tables.
      - low
-     - The largest step follows the output edge and the input ramp. The flop's history miss stays listed.
-     - char_step row (0.07 ps); tests/test_char.py (a whole table against quarter steps); saff_history row, on signoff/pending.
+     - The largest step follows the output edge and the input ramp. Two PMOS on CLK precharge lm_saff_1's inner nodes.
+     - char_step row (0.07 ps); tests/test_char.py (a whole table against quarter steps); saff_history row.
+
+Review of the precharged sense stage
+------------------------------------
+
+The precharge of left and right, in a first form with MP5 and MP6 tied to VDD
+and a 1.70 um foot, was reviewed before it was drawn by a helper with no part in
+it, on the schematic at tt and ss with the schematic bench, the project's
+characteriser and history bench, and decks of its own (the block's clock, D
+toggled while CLK is held, a 10 us stop with CLK high, slow CLK falls, kickback
+onto D). It found one fault, row 26. Its second point, that the proposed
+circuit had no layout yet, is answered by the build. The built form, which
+mends row 26, was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With MP5 and MP6 tied to VDD and a 1.70 um foot, the state CLK = 1, D = 0, Q = 0 leaked 412 pA at tt on the schematic, 1.06 times the 389 pA of the extracted sg13g2_dfrbp_1 in that state.
+     - low
+     - MP5 and MP6 take their sources from set_bar and reset_bar, so only one has the supply across it while CLK is high, and the foot stays 1.20 um.
+     - The schematic bench's standby table prints each state beside dfrbp_1's (382 against 405 pA at tt); no check fails on one state, and the leakage bench judges the worst state.

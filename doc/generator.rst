@@ -159,14 +159,16 @@ lm_einvn_1, 12 sites with 50 thousand conflicts, 10 with 150 thousand). The
 solver cannot prove quickly that more nets must cross a column than it has
 rows, so an over-full placement ends undecided rather than proved, whatever its
 budget.
-The placer's own placements of lm_saff_1 (24 devices) stay undecided. Its call
+The placer's own placements of lm_saff_1 (26 devices) stay undecided. Its call
 fixes a stick diagram in which each block sits beside the nets it shares (the
-D inverter beside the input pair, the sense stage, the NAND latch as one island
-whose gate columns match in both rows, then the output inverters), and even
-that one needs a budget of 4 million conflicts, about 330 CPU-s. Latches whose
-halves sit in islands of their own, or whose gate columns differ between the
-rows, stayed undecided at that budget or were proved unroutable in some twenty
-arrangements that were tried.
+D inverter beside the input pair, the sense stage with its four CLK-gated PMOS
+in one island above the foot, the NAND latch as one island whose gate columns
+match in both rows, then the output inverters), and even that one needs a
+budget of 4 million conflicts, about 305 CPU-s. Latches whose halves sit in
+islands of their own, or whose gate columns differ between the rows, stayed
+undecided at that budget or were proved unroutable in some twenty arrangements
+that were tried, and so did sense stages whose CLK-gated PMOS were split over
+two or three islands.
 
 signoff/pending lists each cell whose width, CPU time or memory misses its
 budget, and each router case that does not route.

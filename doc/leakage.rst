@@ -128,8 +128,9 @@ tests/test_leakage.py covers the bench:
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/leakmux.toml leakage
---corner tt`` and ``--corner ss`` on the work tree on top of fb71597, with the
+The figures below were printed by ``PYTHONPATH=src build/venv/bin/python -m
+leakmux.leakage --corner tt`` and ``--corner ss``, the command of the leakage
+bench, on the work tree on top of 8e24b81, with the
 extracted netlists and the Liberty (build/lib) that ``make library`` and ``make
 liberty`` built from it. Leakage is in pA and the slope, the inverse of the drive, in
 ns/pF (between the two largest loads at the second input slew).
@@ -143,17 +144,19 @@ lm_einvn_1  tt      A TE_B 1 0      161.6    125.8   2.868  sg13g2_einvn_2   1 0
 lm_einvn_1  ss      A TE_B 1 0      1218.4   778.4   4.514  sg13g2_einvn_2   0 1, Z at VSS  1401.8   843.8   4.530  0.866
 lm_xor2_1   tt      A B 1 1         131.6    112.5   2.751  sg13g2_xor2_1    1 1            152.2    139.1   5.788  0.411
 lm_xor2_1   ss      A B 1 1         864.9    729.6   4.313  sg13g2_xor2_1    1 1            1143.6   788.0   9.067  0.360
-lm_saff_1   tt      CLK D Q 1 1 0   366.9    310.1   2.757  sg13g2_dfrbp_1   0 0 1          493.6    454.7   2.776  0.738
-lm_saff_1   ss      CLK D Q 1 1 0   1625.2   1474.7  4.313  sg13g2_dfrbp_1   0 0 1          2904.8   2576.5  4.335  0.557
+lm_saff_1   tt      CLK D Q 1 1 0   389.1    324.6   2.754  sg13g2_dfrbp_1   0 0 1          493.6    454.7   2.776  0.782
+lm_saff_1   ss      CLK D Q 1 1 0   1781.1   1556.4  4.315  sg13g2_dfrbp_1   0 0 1          2904.8   2576.5  4.335  0.610
 ==========  ======  ==============  =======  ======  =====  ===============  =============  =======  ======  =====  =====
 
-The drive of lm_saff_1 is within 0.7 % of sg13g2_dfrbp_1's at both corners, so
-the scaling barely moves its kit figure, and its plain worst-state ratio is 0.74
-at tt and 0.56 at ss.
+The drive of lm_saff_1 is within 0.8 % of sg13g2_dfrbp_1's at both corners, so
+the scaling barely moves its kit figure, and its plain worst-state ratio is 0.79
+at tt and 0.61 at ss. lm_saff_1 also leaks less than sg13g2_dfrbp_1 in each of
+the eight states taken one by one. The closest is CLK high with D and Q low,
+369 pA against 389 pA at tt.
 
 The states of sg13g2_dfrbp_1 are CLK, D and the stored Q, with RESET_B at VDD.
 Each of the four cells is below its neighbour at both corners (cells_below_kit =
 4 at tt and at ss). lm_xor2_1 has the lowest ratio because sg13g2_xor2_1 has half
 the drive of sg13g2_inv_1, and lm_einvn_1 the highest, because the enabled state
 with A = 1 is set by the off output PMOS that the drive fixes. A corner took 10
-ngspice runs and 10 to 11 CPU-s.
+ngspice runs and 14 CPU-s.

@@ -9,7 +9,7 @@ flip-flop: design and measurements", IEEE JSSC 35(6), 2000). The sense stage
 sets a NAND latch on inner nodes, and an inverter drives each output from it.
 The schematic is ``cells/lm_saff_1.cdl`` and the behavioural model is
 ``verilog/lm_saff_1.v``. The layout is generated from the stick diagram in
-``cells/lm_saff_1.py``: 15.36 um (32 sites, 58.06 um2) against 13.92 um (29
+``cells/lm_saff_1.py``: 14.88 um (31 sites, 56.25 um2) against 13.92 um (29
 sites) for sg13g2_dfrbp_1, and it passes the drawn checks of ``signoff run``.
 
 Operation
@@ -17,7 +17,9 @@ Operation
 
 The cell has a sense stage, a latch and two output inverters. While CLK is low,
 two PMOS devices precharge the nodes set_bar and reset_bar to VDD, so the latch
-sees neither a set nor a reset and holds q_latch and qn_latch. An inverter
+sees neither a set nor a reset and holds q_latch and qn_latch. Two more PMOS,
+also gated by CLK, join left to set_bar and right to reset_bar, so the nodes
+under the cross-coupled pull-downs are precharged to VDD as well. An inverter
 inside the cell makes d_bar from D, and D and d_bar drive the two input NMOS
 devices under a cross-coupled inverter pair on set_bar and reset_bar.
 
@@ -43,9 +45,11 @@ price is an extra stage: the output whose latch node switches second (Q when a 1
 is stored, QN when a 0 is stored) switches three stages after the sense stage,
 the other output two.
 
-The internal nodes between the cross-coupled NMOS, the input devices and the
-foot float while CLK is low and slowly charge towards VDD. The first edge after
-a long stop is therefore the slowest one, and the bench measures that case.
+Every evaluation starts with left and right at VDD, however long CLK was low
+before it, so the first edge after a stop takes the same time as an edge of a
+running clock. Only the foot still floats while CLK is low. It sits a threshold
+below VDD after a long stop and lower on a running clock, which moves the
+clock-to-Q by about 1 % (the Input edges and clock history section below).
 
 Pins
 ----
@@ -73,12 +77,14 @@ MN0     D inverter, pull-down of d_bar                             0.30    1
 MP0     D inverter, pull-up of d_bar                               0.60    1
 MP1     precharge of set_bar, gate CLK                             0.30    1
 MP2     precharge of reset_bar, gate CLK                           0.30    1
+MP5     precharge of left from set_bar, gate CLK                   0.30    1
+MP6     precharge of right from reset_bar, gate CLK                0.30    1
 MP3     cross-coupled pull-up of set_bar, gate reset_bar           0.30    1
 MP4     cross-coupled pull-up of reset_bar, gate set_bar           0.30    1
 MN1     cross-coupled pull-down of set_bar, gate reset_bar         0.85    1
 MN2     cross-coupled pull-down of reset_bar, gate set_bar         0.85    1
-MN3     input device, gate D                                       0.60    1
-MN4     input device, gate d_bar                                   0.60    1
+MN3     input device, gate D                                       0.85    1
+MN4     input device, gate d_bar                                   0.85    1
 MN5     bridge between the input drains, gate VDD                  0.30    1
 MN6     clocked foot, gate CLK                                     1.20    2
 MP7     q_latch pull-up, gate set_bar                              0.85    1
@@ -103,6 +109,16 @@ while CLK is low, and every device that sees no timing-critical edge have the
 minimum width of 0.30 um, because the off devices of the latch and of the D
 inverter are the largest leakage paths after the output stage. The foot is the
 only device wider than one finger allows.
+
+MP5 and MP6 take their sources from set_bar and reset_bar rather than from VDD.
+While CLK is high, one side of the sense stage is low from set_bar or reset_bar
+down to its inner node, so only one of the two has the supply across it. Tied
+to VDD, both leak while CLK is high. In the reviewed form, which also had a
+1.70 um foot, the state with CLK high, D low and Q low then leaked more than
+the same state of sg13g2_dfrbp_1 at tt (Design review, row 26). The input
+devices are 0.85 um rather than 0.60 um to win back most of the time that the
+precharged inner nodes cost. A wider foot would win back more, but its gate
+leaks while CLK is high.
 
 A latch of Nikolic's symmetric form on the inner nodes, with the same output
 inverters, is 0.10 ns faster at ss on the schematic (0.345 ns worst clock-to-Q,
@@ -131,11 +147,10 @@ and mos_ss, and the PSP OSDI models that the kit's ``.spiceinit`` loads) at tt
 sg13g2_inv_1 from a ramp of 0.0966 ns (20-80 %), the second input slew of the
 kit's Liberty index, so the pins see the edges that a kit-sized driver gives
 into the cell's own input capacitance. Each output carries 8 fF. Every measured
-edge follows a DC start with CLK low, which is the long-stop case described
-above, and D changes 1.5 ns before the edge unless its time is being searched.
-The stored state of a DC start is set by initial conditions on q_latch,
-qn_latch, Q and QN. Delays run from 50 % of CLK to 50 % of the output at the
-pins.
+edge follows a DC start with CLK low, as after a long stop, and D changes 1.5
+ns before the edge unless its time is being searched. The stored state of a DC
+start is set by initial conditions on q_latch, qn_latch, Q and QN. Delays run
+from 50 % of CLK to 50 % of the output at the pins.
 
 Setup and hold are each found by bisection over the D edge time, with 10
 halvings of a bracket checked at both ends first. A capture fails when Q or QN
@@ -167,62 +182,62 @@ both corners makes 146 ngspice runs and takes about 120 CPU-s.
 Figures
 -------
 
-These figures come from ``make saff-bench`` on the work tree on top of fb71597,
+These figures come from ``make saff-bench`` on the work tree on top of 8e24b81,
 with the schematic of this page. The sg13g2_dfrbp_1
 columns are read from the kit's Liberty of the corner (``typ_1p20V_25C`` and
-``slow_1p08V_125C``) by the bench, at the pin slews of the same run (CLK 0.040
-ns at tt and 0.043 ns at ss) and 8 fF. Times are in ns, currents in pA.
+``slow_1p08V_125C``) by the bench, at the pin slews of the same run (CLK 0.042
+ns at tt and 0.045 ns at ss) and 8 fF. Times are in ns, currents in pA.
 
 ============================  =========  ==========  =========  ==========
 figure                        lm_saff_1  dfrbp_1     lm_saff_1  dfrbp_1
                               tt         tt Liberty  ss         ss Liberty
 ============================  =========  ==========  =========  ==========
-clock-to-Q, Q rising          0.278      0.219       0.439      0.336
-clock-to-Q, Q falling         0.210      0.199       0.332      0.310
-clock-to-Q, QN rising         0.279      0.171       0.441      0.265
-clock-to-Q, QN falling        0.208      0.185       0.329      0.284
-clock-to-Q, worst             0.279      0.219       0.441      0.336
-setup, D rising               -0.015     0.114       -0.021     0.192
-setup, D falling              -0.020     0.113       -0.030     0.181
-hold, D rising                0.055      -0.058      0.085      -0.096
-hold, D falling               0.118      -0.031      0.171      -0.045
-clock-to-Q plus setup         0.264      0.333       0.420      0.527
+clock-to-Q, Q rising          0.263      0.220       0.417      0.337
+clock-to-Q, Q falling         0.199      0.200       0.315      0.311
+clock-to-Q, QN rising         0.266      0.172       0.421      0.266
+clock-to-Q, QN falling        0.196      0.186       0.311      0.285
+clock-to-Q, worst             0.266      0.220       0.421      0.337
+setup, D rising               -0.022     0.114       -0.034     0.192
+setup, D falling              -0.006     0.113       -0.011     0.181
+hold, D rising                0.055      -0.058      0.083      -0.096
+hold, D falling               0.116      -0.031      0.171      -0.045
+clock-to-Q plus setup         0.260      0.334       0.409      0.528
 rise slope of Q (ns/pF)       2.752      2.767       4.313      4.328
-standby, worst state          378        543         1629       2942
-standby, mean of 8 states     320        505         1478       2614
+standby, worst state          401        543         1785       2942
+standby, mean of 8 states     336        505         1560       2614
 ============================  =========  ==========  =========  ==========
 
-At ss, clock-to-Q plus setup is 0.420 ns on the schematic against the budget of
-0.3 ns, and the extracted cell's Liberty gives 0.557 ns: clock to QN rising
-takes 0.554 ns at 0.0966 ns and 7.8 fF, and setup is 0.003 ns (signoff/pending
+At ss, clock-to-Q plus setup is 0.409 ns on the schematic against the budget of
+0.3 ns, and the extracted cell's Liberty gives 0.555 ns: clock to QN rising
+takes 0.562 ns at 0.0966 ns and 7.8 fF, and setup is -0.007 ns (signoff/pending
 lists the miss). The rise slope of Q and QN is 0.4 % below that of sg13g2_inv_1
 at tt (2.764 ns/pF), within the 10 % that the drive requires. The dfrbp_1
 standby figures are its Liberty leakage_power over VDD for the eight states with
 RESET_B high. The simulated schematic of dfrbp_1 gives 509 pA (tt) and 2911 pA
 (ss) in its worst state, within 7 % of its Liberty. Scaled by drive, the
-lm_saff_1 schematic leaks 0.69 times dfrbp_1 at tt and 0.55 times at ss in the
-worst state.
+lm_saff_1 schematic leaks 0.73 times dfrbp_1 at tt and 0.61 times at ss in the
+worst state, and less than dfrbp_1 in each of the eight states at both corners.
 
 =========  =========  ==========  =========  ==========
 state      lm_saff_1  dfrbp_1     lm_saff_1  dfrbp_1
 CLK D Q    tt         tt Liberty  ss         ss Liberty
 =========  =========  ==========  =========  ==========
-0 0 0      262        431         1328       2216
-0 0 1      262        543         1328       2942
-0 1 0      281        531         1523       2811
-0 1 1      281        525         1523       2720
-1 0 0      359        435         1434       2128
-1 0 1      359        532         1434       2686
-1 1 0      378        503         1629       2593
-1 1 1      378        541         1629       2813
+0 0 0      270        431         1336       2216
+0 0 1      270        543         1336       2942
+0 1 0      289        531         1530       2811
+0 1 1      289        525         1530       2720
+1 0 0      382        435         1590       2128
+1 0 1      382        532         1590       2686
+1 1 0      401        503         1785       2593
+1 1 1      401        541         1785       2813
 =========  =========  ==========  =========  ==========
 
 The project's leakage bench, run on the extracted layout, gives the figures
-that count (doc/leakage.rst).
+that count (Standby leakage, Results).
 
 The hold time is positive, as usual for a sense-amplifier flip-flop, because D
 must stay until the sense stage has decided. With these edges the clock-to-Q
-alone is at least 0.29 ns at ss (the ``--idle 1.5`` run below), more than the
+alone is at least 0.31 ns at ss (the ``--idle 1.5`` run below), more than the
 0.171 ns hold, so a path from another lm_saff_1 meets it when the clock has no
 skew. The hold grows with slower edges, so you should check hold slack in the
 block's timing run.
@@ -233,14 +248,14 @@ Input edges and clock history
 The figures above hold for the edges of a kit-sized driver. With linear ramps
 of 0.3294 ns on the pins, the middle slew of the kit's Liberty index,
 ``python3 benches/saff/saff_bench.py --corner ss --ramp 0.3294 --figures
-constraints --build build/saff_ramp`` gives a worst clock-to-Q of 0.529 ns, a
-worst setup of -0.006 ns and a hold of 0.394 ns for D falling at ss, against
+constraints --build build/saff_ramp`` gives a worst clock-to-Q of 0.513 ns, a
+worst setup of 0.015 ns and a hold of 0.386 ns for D falling at ss, against
 0.455 ns plus 0.252 ns for dfrbp_1 there.
 
-A short low phase makes the cell faster than the figures above.
+The length of the low phase before an edge barely changes its delay.
 ``python3 benches/saff/saff_bench.py --corner ss --figures none --idle 1.5
---build build/saff_idle`` gives a worst clock-to-Q of 0.402 ns at ss (best
-0.294 ns), and the same with ``--idle 300`` gives 0.434 ns, against 0.441 ns
+--build build/saff_idle`` gives a worst clock-to-Q of 0.417 ns at ss (best
+0.308 ns), and the same with ``--idle 300`` gives 0.420 ns, against 0.421 ns
 from the DC start.
 
 Pulse bench
@@ -279,12 +294,10 @@ transition_error_pct    5      largest difference of Q's 20-80 % time in the
 ======================  =====  =================================================
 
 On the built cell the bench loses no case at tt or ss. The largest delay
-difference is 4.6 % (ss, CLK slew 0.6408 ns, 7.8 fF on both outputs, storing 0:
-Q 0.593 ns against 0.567 ns after a 3 ns pulse), and the largest transition
-difference 0.5 % (ss, Q falling in 1.500 ns against 1.493 ns). Each corner takes
-86 ngspice runs and about 110 CPU-s. The flip-flop before this repair, whose
-output drivers conducted only while CLK was high, lost the new level in 19 of
-the 20 cases with 0.3 pF at tt and in all 20 at ss.
+difference is 4.1 % (tt, CLK slew 0.0186 ns, 64.8 fF on both outputs, storing
+0: Q 0.390 ns against 0.374 ns after a 3 ns pulse), and the largest transition
+difference 0.9 % (ss, Q falling in 1.507 ns against 1.494 ns). Each corner takes
+86 ngspice runs and about 110 CPU-s.
 
 Behavioural model
 -----------------

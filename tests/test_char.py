@@ -347,12 +347,12 @@ def test_captured_pulse_judges_both_outputs_at_the_pulse_pushout():
     def judge(delay, other):
         return measure.captured(measure.Capture(CAPTURE_VDD, delay, other), scenario, CAPTURE_VDD, reference,
                                 measure.PULSE_PUSHOUT, both=True)
-    # 5 % of 0.300 ns is 0.015 ns and of 0.320 ns 0.016 ns; each output just inside and just past
-    assert judge(0.314, 0.335)
-    assert not judge(0.316, 0.335)
-    assert not judge(0.314, 0.337)
-    assert not judge(0.337, 0.314)
-    assert not judge(0.314, None)
+    # 4 % of 0.300 ns is 0.012 ns and of 0.320 ns 0.0128 ns; each output just inside and just past
+    assert judge(0.3115, 0.3325)
+    assert not judge(0.3125, 0.3325)
+    assert not judge(0.3115, 0.3330)
+    assert not judge(0.3330, 0.3115)
+    assert not judge(0.3115, None)
 
 
 # input waveforms

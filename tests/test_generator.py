@@ -437,7 +437,7 @@ def lef_size(text, macro):
     pytest.param("lm_mux2_1", "sg13g2_mux2_1", marks=pytest.mark.miss("lm_mux2_1 is 12 sites against 10")),
     pytest.param("lm_einvn_1", "sg13g2_einvn_2", marks=pytest.mark.miss("lm_einvn_1 is 10 sites against 9")),
     pytest.param("lm_xor2_1", "sg13g2_xor2_1", marks=pytest.mark.miss("lm_xor2_1 is 11 sites against 8")),
-    pytest.param("lm_saff_1", "sg13g2_dfrbp_1", marks=pytest.mark.miss("lm_saff_1 is 32 sites against 29")),
+    pytest.param("lm_saff_1", "sg13g2_dfrbp_1", marks=pytest.mark.miss("lm_saff_1 is 31 sites against 29")),
 ])
 def test_area_within_kit_neighbour(cell, kit):
     pdk = os.environ.get("PDK_ROOT")

@@ -31,13 +31,16 @@ def test_a_point_misses_only_past_both_limits():
     assert point(0.0321, 0.03).misses()         # 7 % and 2.1 ps
 
 
-def test_worst_takes_the_largest_miss_in_both_orders():
+def test_worst_takes_the_largest_error_over_2_ps_in_both_orders():
     late = point(0.46, 0.4)                     # +15 %
     early = point(0.36, 0.4, output="QN")       # -10 %
-    small = point(0.0319, 0.03)                 # no miss
+    small = point(0.0319, 0.03)                 # 6.3 % but 1.9 ps
     for order in ([late, early, small], [small, early, late]):
         assert history.worst(order) == pytest.approx(15.0)
     assert history.worst([small, point(0.4, 0.4)]) == 0.0
+    # within 5 % but 16 ps off, and 7 % at 2.1 ps, both count
+    assert history.worst([small, point(0.416, 0.4)]) == pytest.approx(4.0)
+    assert history.worst([point(0.0321, 0.03), point(0.416, 0.4)]) == pytest.approx(7.0)
     assert history.rows_missed([late, early, small]) == [("Q", 1, 0.0966), ("QN", 1, 0.0966)]
 
 

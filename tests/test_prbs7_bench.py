@@ -445,7 +445,8 @@ def test_extraction_of_a_small_placement(tmp_path):
     ports = bench.subckt_ports(tmp_path / "block.spice")
     assert sorted(ports) == sorted(["d1", "q1", "clk", "sel", "VDD", "VSS"])
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 12 + 25
+    # lm_mux2_1 extracts as 12 devices, lm_saff_1 as 27 (26 with the foot in two fingers)
+    assert len(devices) == 12 + 27
     assert all(line.endswith(" pre_layout=0") and " sg13_lv_" in line for line in devices)
     # the Metal2 wire joins the mux output to the flip-flop's D, and has capacitance
     assert any(line.startswith("X") and " d1 " in line and " sg13_lv_nmos " in line for line in devices)

@@ -55,8 +55,8 @@ CASE_LIST = [
     "lm_tie_vdd_case",
     "lm_tie_vss_case",
     "lm_xor2_1",
-    miss("lm_saff_1", "the placer's two best placements (37 and 41 slots) are undecided after 20 thousand "
-                      "conflicts each (17 CPU-s); the library draws it from a stick diagram"),
+    miss("lm_saff_1", "the placer's two best placements (41 and 49 slots) are undecided after 20 thousand "
+                      "conflicts each (23 CPU-s); the library draws it from a stick diagram"),
 ]
 
 

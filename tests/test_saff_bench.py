@@ -144,13 +144,17 @@ def test_missing_osdi_is_named():
 def test_schematic_within_generator_limits():
     cell = read_cdl(ROOT / "cells" / "lm_saff_1.cdl", "lm_saff_1")
     assert cell.ports == ("CLK", "D", "Q", "QN", "VDD", "VSS")
-    assert len(cell.devices) == 24
+    assert len(cell.devices) == 26
     bench.check_limits(cell)
     devices = {device.name: device for device in cell.devices}
     for pull_up, pull_down, output in (("MP11", "MN11", "Q"), ("MP12", "MN12", "QN")):
         assert devices[pull_up].drain == devices[pull_down].drain == output
         assert devices[pull_up].width >= 1.12 and devices[pull_down].width >= 0.74
     assert devices["MN5"].gate == "VDD"
+    # the inner nodes are precharged from set_bar and reset_bar while CLK is low
+    for device, inner, node in (("MP5", "left", "set_bar"), ("MP6", "right", "reset_bar")):
+        assert devices[device].gate == "CLK"
+        assert {devices[device].drain, devices[device].source} == {inner, node}
 
 
 def test_limits_refuse_each_kind_of_device():

@@ -21,12 +21,12 @@ module lm_saff_1 (CLK, D, Q, QN);
 
   // delays and limits from Liberty, each inside its tables' range at every corner
   specify
-    (posedge CLK => (Q +: D)) = (0.391, 0.355);
-    (posedge CLK => (QN -: D)) = (0.480, 0.288);
-    $setuphold(posedge CLK, posedge D, -0.025, 0.147);
-    $setuphold(posedge CLK, negedge D, 0.002, 0.156);
-    $width(posedge CLK, 0.295);
-    $width(negedge CLK, 0.529);
+    (posedge CLK => (Q +: D)) = (0.423, 0.366);
+    (posedge CLK => (QN -: D)) = (0.488, 0.310);
+    $setuphold(posedge CLK, posedge D, -0.040, 0.136);
+    $setuphold(posedge CLK, negedge D, 0.001, 0.171);
+    $width(posedge CLK, 0.312);
+    $width(negedge CLK, 0.623);
   endspecify
 endmodule
 `endcelldefine

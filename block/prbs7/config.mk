@@ -27,6 +27,11 @@ export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/release.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/release.tcl
 
+# Build the clock tree of sg13g2_buf_8. The clock's arrival at the flops counts in full
+# against the 90 % of the period in which out_p and out_n must settle, and with the
+# platform's sg13g2_buf_2 it took 0.26 ns at ss.
+export CTS_BUF_LIST = sg13g2_buf_8
+
 # Place the die and core on the track grid (x = 0.48 k, y = 0.42 k), 11 rows of 3.78
 # The supply ring takes 16.5 um beside the core. The margin leaves the pins at the die
 # edge clear of its via stacks, which came too close to a Metal3 pin with 17.5 um.

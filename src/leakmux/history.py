@@ -140,9 +140,10 @@ def low_run(runner, corner, cell, subckt_text, output, store, low_ns, history):
 
 
 def worst(points):
-    """The largest error of the points that miss the tables' tolerance, %, or 0 where none does"""
-    missing = [abs(point.error_pct) for point in points if point.misses()]
-    return max(missing) if missing else 0.0
+    """The largest error, %, of the points more than TOLERANCE_PS off the tables, or 0 where none is;
+    the tables hold where it is at most TOLERANCE_PCT"""
+    off = [abs(point.error_pct) for point in points if abs(point.error_ps) > TOLERANCE_PS]
+    return max(off) if off else 0.0
 
 
 def rows_missed(points):

@@ -11,9 +11,9 @@ LOADS = [0.001, 0.0078, 0.0234, 0.0648, 0.18, 0.3]
 CONSTRAINT_SLEWS = [0.0186, 0.0966, 0.6408]
 # a capture counts when its clock-to-output delay is at most this much over the settled one
 PUSHOUT = 1.10
-# a clock pulse counts when both outputs' delays stay this close to the settled ones, the accuracy that
-# the delay tables are held to
-PULSE_PUSHOUT = 1.05
+# a clock pulse counts when both outputs' delays stay this close to the settled ones: the 5 % that the
+# delay tables are held to, less 1 % for the loads and input times that the judging instances leave out
+PULSE_PUSHOUT = 1.04
 BISECTION_STEPS = 8
 # a constraint point's search starts this far either side of its neighbour's value, ns
 NEIGHBOUR_SPAN_NS = 0.1
@@ -27,8 +27,9 @@ DISABLE_SHARE = 0.1
 DISABLE_LEAST_A = 1e-6
 FF_LOAD = 0.0065
 # loads (true output, inverted output) of the instances that judge a high pulse: a short pulse delays
-# a latch-driven output most at mid-range loads, so two of those join the light one
-PULSE_LOADS = ((FF_LOAD, FF_LOAD), (0.0234, 0.0648), (0.0648, 0.0234))
+# a latch-driven output most at mid-range loads, on one output or on both, so three of those join the
+# light one
+PULSE_LOADS = ((FF_LOAD, FF_LOAD), (0.0234, 0.0648), (0.0648, 0.0234), (0.0648, 0.0648))
 
 
 class CharacteriseError(RuntimeError):

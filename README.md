@@ -44,7 +44,7 @@ The supply pins are VDD and VSS on every cell.
 | lm_mux2_1 | X = S ? A1 : A0 | A0 A1 S X | sg13g2_mux2_1 | 5.76 | 4.80 |
 | lm_einvn_1 | Z = !A while TE_B = 0, else high impedance | A TE_B Z | sg13g2_einvn_2 | 4.80 | 4.32 |
 | lm_xor2_1 | X = A ^ B, pass-gate core and output inverter | A B X | sg13g2_xor2_1 | 5.28 | 3.84 |
-| lm_saff_1 | sense-amplifier flip-flop, Q and QN on the rising CLK edge | CLK D Q QN | sg13g2_dfrbp_1 | 15.36 | 13.92 |
+| lm_saff_1 | sense-amplifier flip-flop, Q and QN on the rising CLK edge | CLK D Q QN | sg13g2_dfrbp_1 | 14.88 | 13.92 |
 
 The widths are those that `leakmux build` prints and writes into the LEF SIZE; every cell is 3.78 um high. signoff/pending lists the cells that are not built yet and the requirements that are not met yet.
 
