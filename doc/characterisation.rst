@@ -83,11 +83,11 @@ them. Each measured edge comes about 1 ns after the falling edge of the clock
 pulse before it, as on a running clock. Because the sense stage's inner nodes
 are precharged while CLK is low, the tables also hold for the first edge after
 a stop. The saff_history bench below finds that edge at most 2.3 % slower than
-the tables after a DC start and at most 4.0 % faster after 10 us with CLK low. The outputs are driven by inverters from a latch
-that carries no external load, so a load on one output barely changes the
-other's delay. The clock pulse before each measured edge lasts until the output
-has settled, because the leakage current is read over the quiet end of that
-pulse.
+the tables after a DC start and at most 4.0 % faster after 10 us with CLK low.
+The outputs are driven by inverters from a latch that carries no external load,
+so a load on one output barely changes the other's delay. The clock pulse
+before each measured edge lasts until the output has settled, because the
+leakage current is read over the quiet end of that pulse.
 
 Setup and hold are 3 by 3 tables over the D and CLK slews (0.0186, 0.0966 and
 0.6408 ns). A point passes when the edge stores the intended level and its

@@ -70,12 +70,12 @@ ss      1.6             1.08 V, 125 C, lm_ ss Liberty and the kit's slow
 
 The outputs carry 50 fF in the SDC, and inputs and outputs have 20 % of the
 period as external delay, for the earliest arrival as for the latest. The hold
-slack of the block counts on that earliest arrival, so the driver of load, seed,
-mode and oe_b must hold them after the clk edge at the port: with no input
-delay the worst hold slack is -0.076 ns at tt and -0.111 ns at ss (at the D pin
-of the retiming flop, OpenSTA on the routed block of the figures below), so
-0.08 ns at tt and 0.11 ns at ss are needed. A flip-flop of the library on the same clock meets this with its
-clock-to-Q alone.
+slack of the block counts on that earliest arrival, so the driver of load,
+seed, mode and oe_b must hold them after the clk edge at the port: with no
+input delay the worst hold slack is -0.076 ns at tt and -0.111 ns at ss (at the
+D pin of the retiming flop, OpenSTA on the routed block of the figures below),
+so 0.08 ns at tt and 0.11 ns at ss are needed. A flip-flop of the library on
+the same clock meets this with its clock-to-Q alone.
 
 The timing bench also fails on any clock pulse width, slew or capacitance
 violation, and prints the least pulse width slack. The narrowest margin is the
@@ -88,14 +88,14 @@ Build
 ``make synth`` maps block/prbs7/prbs7.v onto the lm_ cells and the kit's ties
 with the block's own Yosys script (block/prbs7/synth.tcl), which fails on any
 net with more than one driver other than out_p and out_n, and on a driver of
-those two that is no three-state lm_ output. ``make block`` then runs OpenROAD-
-flow-scripts on that netlist (block/prbs7/config.mk) and copies the final
-database, GDS, netlist and SPEF to build/block. The flow uses the block's own
-track script (Metal1 and Metal3 at y = 0.42 k, Metal2 and Metal4 at x = 0.48
-k), a supply ring with Metal1 rails, and dont_touch on every lm_ instance. The
-dont_touch is lifted only while clock tree synthesis and input buffering run,
-because both stop on a dont_touch instance (ODB-0370 and RSZ-3009), and it is
-set again before repair. The clock tree is built of sg13g2_buf_8
+those two that is no three-state lm_ output. ``make block`` then runs
+OpenROAD-flow-scripts on that netlist (block/prbs7/config.mk) and copies the
+final database, GDS, netlist and SPEF to build/block. The flow uses the block's
+own track script (Metal1 and Metal3 at y = 0.42 k, Metal2 and Metal4 at x =
+0.48 k), a supply ring with Metal1 rails, and dont_touch on every lm_ instance.
+The dont_touch is lifted only while clock tree synthesis and input buffering
+run, because both stop on a dont_touch instance (ODB-0370 and RSZ-3009), and it
+is set again before repair. The clock tree is built of sg13g2_buf_8
 (CTS_BUF_LIST). The clock's arrival at the retiming flop counts in full against
 the time in which out_p and out_n must settle, and the tree of the platform's
 own choice, sg13g2_buf_2, brought the clock 0.26 ns after the port at ss, where
@@ -119,11 +119,11 @@ tests/cases/prbs7_seeds.txt at each corner: a load, then 137 clocks at the
 corner's clock with a 50 ps maximum step, Gear integration and a relative
 tolerance of 1e-4 (as in the characteriser's decks, because with ngspice's
 defaults the routed layout stopped at 'timestep too small'). It compares q1 to
-q7 after every edge and out_p and out_n before each rising edge, with their one-clock
-latency, with the model, and prints the period and the count of mismatched
-bits. Devices with every terminal on a rail (the kit's decap cells) and
-capacitors of zero are left out of the simulation, which changes no crossing
-time with ideal supplies.
+q7 after every edge and out_p and out_n before each rising edge, with their
+one-clock latency, with the model, and prints the period and the count of
+mismatched bits. Devices with every terminal on a rail (the kit's decap cells)
+and capacitors of zero are left out of the simulation, which changes no
+crossing time with ideal supplies.
 
 The 50 ps step was compared with a 5 ps step on seed 0000001
 (``benches/prbs7/step_compare.py``, on the routed block of the figures below).
